@@ -1,0 +1,58 @@
+# phonoramp build: cell netlists from xschem, the co-simulated controller,
+# the synthesised controller as kit cells, and the checks
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CELLS := bias trim_dac ramp string_dac comparator level_shifter pulser_input
+CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
+RTL := rtl/phonoramp_ctrl.sv rtl/phonoramp_clock_gate.sv
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.PHONY: all cells rtl synth logic test channel clean
+
+all: cells rtl synth
+
+cells: $(CELL_NETLISTS)
+
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells -N $*.spice $< >build/cells/$*.log 2>&1
+	@test -s $@ || (cat build/cells/$*.log; exit 1)
+
+rtl: build/rtl/phonoramp_cosim.so
+
+# vlnggen names its library after the first .v file, so the wrapper is linked under that name
+build/rtl/phonoramp_cosim.so: $(RTL) rtl/phonoramp_cosim.sv
+	@rm -rf build/rtl && mkdir -p build/rtl
+	ln -s ../../rtl/phonoramp_cosim.sv build/rtl/phonoramp_cosim.v
+	cd build/rtl && TMPDIR=/tmp ngspice vlnggen phonoramp_cosim.v $(RTL:%=../../%) >vlnggen.log 2>&1
+	@test -s $@ || (cat build/rtl/vlnggen.log; exit 1)
+
+synth: build/synth/phonoramp_ctrl.spice
+
+build/synth/phonoramp_ctrl.v: $(RTL) flow/synth.tcl
+	@mkdir -p build/synth
+	TMPDIR=/tmp TERM=xterm yosys -q -l build/synth/yosys.log -c flow/synth.tcl
+
+build/synth/phonoramp_ctrl.spice: build/synth/phonoramp_ctrl.v flow/netlist_spice.py netlist/ctrl_cosim.spice
+	$(PYTHON) flow/netlist_spice.py $< --kit $(KIT_CELLS) --like netlist/ctrl_cosim.spice -o $@
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+channel: all
+	signoff sim signoff/phonoramp.toml channel_k10 --corner typical
+
+logic: build/logic/logic_tb
+	vvp -n $<
+
+build/logic/logic_tb: benches/logic_tb.sv $(RTL)
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,253 @@
+`timescale 1ns/1ps
+
+// self-checking bench of phonoramp_ctrl around a behavioural model of the channel
+module logic_tb;
+
+    localparam real CLOCK_CQ = 0.2;
+
+    logic       clk = 1'b0;
+    logic       enable;
+    logic       launch = 1'b0;
+    logic [4:0] k = 5'd10;
+    logic [5:0] code = 6'd0;
+
+    logic       gclk, fire_q, bias_en, pre, cal_arm, arm, out_en, ready, trim_limit;
+    logic [7:0] trim;
+    logic [5:0] tap;
+
+    always #5 clk = ~clk;
+
+    // channel model: root clock gate, launch latch, ramp and comparator, sampler
+    phonoramp_clock_gate root_gate (.clk(clk), .enable(enable), .gated(gclk));
+
+    phonoramp_ctrl dut (
+        .clk(gclk), .enable(enable), .fire_q(fire_q), .k(k), .code(code),
+        .bias_en(bias_en), .pre(pre), .cal_arm(cal_arm), .arm(arm), .out_en(out_en),
+        .ready(ready), .trim_limit(trim_limit), .trim(trim), .tap(tap)
+    );
+
+    real  scale_ns = 440.0;
+    real  latency_ns = 3.0;
+    logic launch_q = 1'b0;
+    logic cal_q = 1'b0;
+    logic release_ramp;
+    logic fire = 1'b0;
+    real  released_at = 0.0;
+    int   fire_edges = 0;
+    real  fire_rose_at = 0.0;
+    real  fire_fell_at = 0.0;
+
+    function automatic real delay_ns(input int trim_code, input int tap_code);
+        return latency_ns + (tap_code + 1.5) * scale_ns / (83.0 + trim_code);
+    endfunction
+
+    always @(posedge launch or negedge arm)
+        if (!arm) launch_q <= 1'b0;
+        else      launch_q <= #(CLOCK_CQ) 1'b1;
+
+    always @(posedge gclk or negedge enable)
+        if (!enable) cal_q <= 1'b0;
+        else         cal_q <= #(CLOCK_CQ) cal_arm;
+
+    assign release_ramp = launch_q | cal_q;
+
+    always @(posedge release_ramp) released_at = $realtime;
+
+    always begin
+        @(posedge release_ramp);
+        fork : crossing
+            begin
+                #(delay_ns(trim, tap)) fire = 1'b1;
+                fire_edges++;
+                fire_rose_at = $realtime;
+                @(negedge release_ramp);
+            end
+            @(negedge release_ramp);
+        join_any
+        disable crossing;
+        if (fire) fire_fell_at = $realtime;
+        fire = 1'b0;
+    end
+
+    always @(posedge gclk or negedge enable)
+        if (!enable) fire_q <= 1'b0;
+        else         fire_q <= #(CLOCK_CQ) fire;
+
+    // bookkeeping
+    int failures = 0;
+    int checks = 0;
+    int reset_unknown_outputs = 0;
+
+    task automatic check(input bit ok, input string what);
+        checks++;
+        if (!ok) begin
+            failures++;
+            $display("FAIL at %0t: %s", $time, what);
+        end
+    endtask
+
+    task automatic check_reset_outputs(input string when);
+        logic [20:0] outputs;
+        outputs = {bias_en, pre, cal_arm, arm, out_en, ready, trim_limit, trim, tap};
+        for (int index = 0; index < 21; index++)
+            if ($isunknown(outputs[index])) reset_unknown_outputs++;
+        check(!$isunknown(outputs), {"known outputs in reset, ", when});
+        check(!bias_en && !cal_arm && !arm && !out_en && !ready && !trim_limit, {"outputs off in reset, ", when});
+    endtask
+
+    function automatic int clamped(input int value);
+        return value < 10 ? 10 : value > 20 ? 20 : value;
+    endfunction
+
+    // the search keeps a bit while fire is still low at edge K, so it ends on the
+    // largest code whose code-50 crossing misses that edge
+    function automatic int expected_trim(input int k_value);
+        int best = 0;
+        for (int code_value = 0; code_value < 256; code_value++)
+            if (CLOCK_CQ + delay_ns(code_value, 50) > 10.0 * clamped(k_value) - CLOCK_CQ) best = code_value;
+        return best;
+    endfunction
+
+    task automatic wake_and_calibrate(input int k_value, output real ready_ns);
+        real enabled_ns;
+        k = k_value[4:0];
+        #(13.0);
+        enable = 1'b1;
+        enabled_ns = $realtime;
+        fork : wait_ready
+            @(posedge ready);
+            @(posedge trim_limit);
+            #(6000);
+        join_any
+        disable wait_ready;
+        ready_ns = $realtime - enabled_ns;
+    endtask
+
+    task automatic power_down();
+        enable = 1'b0;
+        #(1);
+        check_reset_outputs("after ENABLE falls");
+        #(50);
+    endtask
+
+    // a sequence that never ends is a failure, not a hang
+    initial begin
+        #(60000);
+        $display("FAIL: the sequence did not finish");
+        $display("failures = %0d", failures + 1);
+        $display("reset_unknown_outputs = %0d", reset_unknown_outputs);
+        $finish;
+    end
+
+    real ready_ns;
+    int  expected;
+    real cycles;
+
+    initial begin
+        // ENABLE comes up low from unknown, as at power-up
+        #(0.5) enable = 1'b0;
+        #(0.5);
+        check_reset_outputs("at power-up");
+        #(40);
+
+        // search at K = 10, with a LAUNCH during calibration
+        fork
+            wake_and_calibrate(10, ready_ns);
+            begin
+                #(1500) launch = 1'b1;
+                #(20) launch = 1'b0;
+            end
+            begin
+                @(posedge bias_en);
+                repeat (25) @(posedge gclk);
+                check(!pre, "pre low 20 cycles after wake-up");
+            end
+        join
+        expected = expected_trim(10);
+        cycles = ready_ns / 10.0;
+        check(ready && !trim_limit && out_en, "ready at K = 10");
+        check(trim == expected[7:0], $sformatf("trim %0d, expected %0d at K = 10", trim, expected));
+        check(cycles > 262 && cycles < 266, $sformatf("ready after %0.1f cycles at K = 10", cycles));
+        check(tap == code, "tap follows CODE after READY");
+
+        // launch one clock after READY, a code-0 crossing and a 4-cycle pulse
+        @(posedge gclk);
+        #(2) launch = 1'b1;
+        #(5) launch = 1'b0;
+        #(200);
+        check(fire_fell_at - fire_rose_at > 39.0 && fire_fell_at - fire_rose_at < 51.0,
+              $sformatf("OUT pulse %0.1f ns", fire_fell_at - fire_rose_at));
+
+        // a LAUNCH one cycle after OUT falls is ignored, two cycles after is taken
+        code = 6'd32;
+        #(300);
+        @(posedge gclk);
+        #(1) launch = 1'b1;
+        #(5) launch = 1'b0;
+        @(negedge fire);
+        #(12) launch = 1'b1;
+        #(5) launch = 1'b0;
+        #(20);
+        check(!launch_q, "LAUNCH one cycle after OUT falls is ignored");
+        #(20) launch = 1'b1;
+        #(5) launch = 1'b0;
+        #(2);
+        check(launch_q, "LAUNCH two cycles after OUT falls is taken");
+        #(300);
+
+        // ENABLE falling mid-calibration, then K = 20
+        power_down();
+        fork
+            wake_and_calibrate(20, ready_ns);
+            begin
+                #(800);
+                power_down();
+                check(!ready && !bias_en, "mid-calibration power-down");
+            end
+        join
+        power_down();
+        wake_and_calibrate(20, ready_ns);
+        expected = expected_trim(20);
+        cycles = ready_ns / 10.0;
+        check(ready && trim == expected[7:0], $sformatf("trim %0d, expected %0d at K = 20", trim, expected));
+        check(cycles > 342 && cycles < 346, $sformatf("ready after %0.1f cycles at K = 20", cycles));
+
+        // K outside 10..20 is clamped
+        power_down();
+        wake_and_calibrate(3, ready_ns);
+        expected = expected_trim(10);
+        check(ready && trim == expected[7:0], $sformatf("K = 3 clamped to 10: trim %0d", trim));
+        power_down();
+        wake_and_calibrate(29, ready_ns);
+        expected = expected_trim(20);
+        check(ready && trim == expected[7:0], $sformatf("K = 29 clamped to 20: trim %0d", trim));
+
+        // LAUNCH held high across READY never launches
+        power_down();
+        launch = 1'b1;
+        fire_edges = 0;
+        wake_and_calibrate(10, ready_ns);
+        #(500);
+        check(!launch_q, "LAUNCH held high across READY");
+        launch = 1'b0;
+
+        // a search that ends at a limit raises TRIM_LIMIT and keeps READY low
+        power_down();
+        scale_ns = 4000.0;
+        wake_and_calibrate(10, ready_ns);
+        #(500);
+        check(trim_limit && !ready && !out_en && trim == 8'hff, "trim limit at 255");
+        power_down();
+        scale_ns = 20.0;
+        wake_and_calibrate(10, ready_ns);
+        #(500);
+        check(trim_limit && !ready && trim == 8'h00, "trim limit at 0");
+        power_down();
+
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $display("reset_unknown_outputs = %0d", reset_unknown_outputs);
+        $finish;
+    end
+
+endmodule

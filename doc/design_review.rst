@@ -1,0 +1,152 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below is a failing case worked by hand,
+with the fix taken into the design and the bench or run that covers it. A second
+reading of the plan added cases R2-1 to R2-4. No limit was eased for any of them.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 8 28 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - OUT swings to vddhv and FIRE pulses in every calibration trial that
+       crosses tap 50, three to eight times per wake-up.
+     - serious
+     - The output stage is enabled by ``out_en`` only after READY, and the
+       sampler reads fire from the shifter ahead of that stage.
+     - ``channel_k10`` and ``channel_k20`` print ``edges_before_ready``, held at 0.
+   * - DR-2
+     - A level-sensitive LAUNCH loses a short launch, shortens chained pulses and
+       fires at READY when LAUNCH is held high.
+     - serious
+     - LAUNCH clocks the launch flip-flop, which is held in reset until the
+       controller arms it after READY. OUT is a 4-cycle pulse ended by the
+       controller, and the next edge is taken 2 cycles after OUT falls.
+     - ``logic`` bench (5 ns LAUNCH, LAUNCH held across READY, launches 1 and 2
+       cycles after OUT falls). A transistor-level ``launch`` bench is not built yet.
+   * - DR-3
+     - With vdd absent the shifter can hold OUT at vddhv, and with vddhv absent
+       at ENABLE the search ends at 255 and the delay is 63 % short.
+     - serious
+     - A vdd-absent clamp on OUT in the vddhv domain, an asynchronous reset from
+       ENABLE, and TRIM_LIMIT with READY held low at a search limit.
+     - ``shifter_tran`` prints ``clamp_out_v`` and ``ihv_clamp_ua``; ``logic``
+       covers TRIM_LIMIT at both limits. The channel ``powerup`` bench is not
+       built yet.
+   * - DR-4
+     - The trim DAC gate line (9 to 34 pF) slews from the rail through a 10 uA
+       diode and is still far from final in the first trial.
+     - serious
+     - Separate gate lines for the DAC and the string, a 200 ns precharge of the
+       DAC line from a replica, and a 100-cycle wait before the first trial.
+     - ``trim_dac_dc`` prints ``idac_settle_pct``, held within 0.1 %.
+   * - DR-5
+     - A PMOS pair on an NMOS mirror load sits in triode at the code-0 crossing,
+       so the second stage's offset reaches the input.
+     - serious
+     - Folded-cascode first stage with a tail that saturates at 0.1 V, for a
+       common mode of -10 mV to 0.42 V.
+     - ``comparator_cm`` prints first-stage gain and offset at both ends of the
+       common-mode range; ``mismatch`` holds the resulting spread.
+   * - DR-6
+     - Extracted ramp wiring pushes the needed current at slow, K = 10, past the
+       top of a 6.9 uA trim range.
+     - serious
+     - Range 1.9 to 7.8 uA (N0 = 83 units of 23 nA), with the ramp's estimated
+       wiring in its schematic.
+     - ``channel_k10`` and ``channel_k20`` print ``trim_margin``, held at 10 codes
+       or more.
+   * - DR-7
+     - The tap is still settling at a launch one clock after READY.
+     - serious
+     - The tap moves to CODE after the last sample and READY rises 32 cycles
+       later. CODE must be stable 300 ns before LAUNCH.
+     - The channel benches launch their first code one clock after READY
+       (``first_launch_after_ready_ns``), and ``string_taps`` prints ``settle_ns``.
+   * - DR-8
+     - The 64-code sweep alone is near the sign-off run limit.
+     - serious
+     - The sweep runs in four parts side by side, chosen by ``sweep_part``.
+     - ``sweep`` at ``sweep_part`` 0 to 3; the README records bench times.
+   * - DR-9
+     - About 30 flip-flops at 100 MHz, which the co-simulated controller never
+       shows, take the core current past 0.35 mA.
+     - serious
+     - The search logic's clock is gated after READY, and ``active`` runs the
+       synthesised controller as kit cells at transistor level.
+     - ``active`` (row ``active_current``).
+   * - DR-10
+     - A single inverting return makes fire the inverse of OUT and runs the
+       search to 255.
+     - minor
+     - fire is returned with OUT's polarity.
+     - ``shifter_tran`` prints ``fire_delay_ns`` from a rising input.
+   * - DR-11
+     - Tap 63 reaches 0.397 V with IREF 20 % high, close to a 0.35 V input limit.
+     - minor
+     - The comparator's range reaches 0.42 V.
+     - ``comparator_cm`` at 0.42 V.
+   * - DR-12
+     - Jitter at code 63 reads 57 to 70 ps once the string source and DAC noise
+       are counted.
+     - minor
+     - The sources are degenerated and the stretch row is printed either way.
+     - ``jitter`` (not built yet).
+   * - DR-13
+     - The bench reference current keeps flowing in power-down.
+     - minor
+     - ``sleep`` turns it off, as the ASIC's reference generator would be.
+     - ``sleep``.
+   * - DR-14
+     - The loop latency outside the measured path is 0.55 to 0.8 ns at slow.
+     - minor
+     - The calibration budget uses per-corner values.
+     - ``channel_k10`` and ``channel_k20`` (``code50_error_pct``).
+   * - DR-15
+     - Reset-switch charge injection starts the ramp about 2.4 mV low.
+     - minor
+     - A half-size dummy switch in antiphase.
+     - ``trim_dac_dc`` prints ``ramp_step_mv``.
+   * - DR-16
+     - INL in units of 2.0 ns reads 6 % low.
+     - minor
+     - INL is taken in units of the endpoint line's own slope.
+     - ``channel_k10`` (``inl1_lsb``, ``inl32_lsb``) and ``sweep``.
+   * - R2-1
+     - After READY, an offset beyond -6.2 mV trips the comparator at rest at
+       code 0, so OUT rises with no LAUNCH and the channel locks.
+     - serious
+     - The comparator output is gated by the launch latch (``release``) ahead
+       of the shifter, so OUT and fire can be high only during a launch.
+     - ``edges_before_ready`` spans READY to the first launch. A row with a
+       forced -8 mV offset is not built yet.
+   * - R2-2
+     - Power-down leaves out the controller's leakage and its running clock.
+     - serious
+     - CLK is gated with ENABLE at the root by a plain AND gate, ahead of the
+       controller, the launch flip-flop and the sampler.
+     - ``sleep`` runs the synthesised controller as kit cells with CLK toggling.
+   * - R2-3
+     - FIRE pulses in the trials of a recalibrating channel and launches a
+       neighbour that is ready.
+     - serious
+     - The FIRE port is fire gated by ``out_en``; the sampler keeps the ungated
+       fire.
+     - ``edges_before_ready`` counts FIRE as well as OUT.
+   * - R2-4
+     - A CODE change just after LAUNCH moves the threshold under the running
+       ramp.
+     - serious
+     - The tap bus passes through kit latches that close while ``release`` is
+       high.
+     - A bench that changes CODE just after LAUNCH is not built yet.

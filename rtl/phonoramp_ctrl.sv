@@ -1,0 +1,152 @@
+module phonoramp_ctrl (
+    input  logic       clk,
+    input  logic       enable,
+    input  logic       fire_q,
+    input  logic [4:0] k,
+    input  logic [5:0] code,
+    output logic       bias_en,
+    output logic       pre,
+    output logic       cal_arm,
+    output logic       arm,
+    output logic       out_en,
+    output logic       ready,
+    output logic       trim_limit,
+    output logic [7:0] trim,
+    output logic [5:0] tap
+);
+
+    localparam int WAKE_CYCLES = 100;
+    localparam int PRECHARGE_CYCLES = 20;
+    localparam int SETTLE_CYCLES = 4;
+    localparam int HOLD_CYCLES = 32;
+    localparam int PULSE_CYCLES = 4;
+    localparam int REARM_CYCLES = 2;
+    localparam logic [5:0] CAL_CODE = 6'd50;
+
+    typedef enum logic [2:0] {WAKE, SETTLE, RAMP, HOLD, DONE, LIMIT} state_t;
+
+    // reset synchroniser: asserted at once, released on the clock
+    logic [1:0] sync;
+    logic       rst_n;
+
+    always_ff @(posedge clk or negedge enable)
+        if (!enable) sync <= 2'b00;
+        else         sync <= {sync[0], 1'b1};
+
+    assign rst_n = sync[1];
+
+    // search clock, gated off once the search has ended
+    logic search_on;
+    logic search_clk;
+
+    phonoramp_clock_gate search_gate (.clk(clk), .enable(search_on), .gated(search_clk));
+
+    // calibration search
+    state_t     state;
+    logic [6:0] count;
+    logic [2:0] bit_index;
+    logic [7:0] result;
+    logic [4:0] k_used;
+
+    assign search_on = !rst_n || (state != DONE && state != LIMIT);
+
+    always_ff @(posedge search_clk or negedge rst_n)
+        if (!rst_n) begin
+            state     <= WAKE;
+            count     <= '0;
+            bit_index <= 3'd7;
+            result    <= '0;
+            k_used    <= 5'd10;
+            bias_en   <= 1'b0;
+            pre       <= 1'b0;
+            cal_arm   <= 1'b0;
+        end else begin
+            count <= count + 7'd1;
+            case (state)
+                WAKE: begin
+                    bias_en <= 1'b1;
+                    pre     <= count < 7'(PRECHARGE_CYCLES - 1);
+                    k_used  <= k < 5'd10 ? 5'd10 : k > 5'd20 ? 5'd20 : k;
+                    if (count == 7'(WAKE_CYCLES - 1)) begin
+                        state <= SETTLE;
+                        count <= '0;
+                    end
+                end
+                SETTLE:
+                    if (count == 7'(SETTLE_CYCLES - 1)) begin
+                        cal_arm <= 1'b1;
+                        state   <= RAMP;
+                        count   <= '0;
+                    end
+                RAMP:
+                    // the launch edge is one after cal_arm rises, and fire_q shows the
+                    // sampler's capture at edge K after it one edge later
+                    if (count == 7'(k_used) + 7'd1) begin
+                        cal_arm <= 1'b0;
+                        count   <= '0;
+                        if (fire_q) result[bit_index] <= 1'b0;
+                        if (bit_index == 3'd0) begin
+                            state <= HOLD;
+                        end else begin
+                            bit_index <= bit_index - 3'd1;
+                            state     <= SETTLE;
+                        end
+                    end
+                HOLD: begin
+                    if (result == 8'h00 || result == 8'hff) state <= LIMIT;
+                    else if (count == 7'(HOLD_CYCLES)) state <= DONE;
+                end
+                default: count <= count;
+            endcase
+            if (state == WAKE && count == 7'(WAKE_CYCLES - 1)) result[7] <= 1'b1;
+            if (state == RAMP && count == 7'(k_used) + 7'd1 && bit_index != 3'd0) result[bit_index - 3'd1] <= 1'b1;
+        end
+
+    assign trim       = result;
+    assign tap        = (state == HOLD || state == DONE) ? code : CAL_CODE;
+    assign ready      = state == DONE;
+    assign trim_limit = state == LIMIT;
+    assign out_en     = ready;
+
+    // launch pulse: arm holds the launch flip-flop out of reset; dropping it ends OUT
+    typedef enum logic [1:0] {OFF, ARMED, PULSE, REARM} launch_t;
+
+    launch_t    launch;
+    logic [2:0] pulse_count;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            launch      <= OFF;
+            pulse_count <= '0;
+            arm         <= 1'b0;
+        end else begin
+            case (launch)
+                OFF:
+                    if (ready) begin
+                        launch <= ARMED;
+                        arm    <= 1'b1;
+                    end
+                ARMED:
+                    if (fire_q) begin
+                        launch      <= PULSE;
+                        pulse_count <= 3'd1;
+                    end
+                PULSE: begin
+                    pulse_count <= pulse_count + 3'd1;
+                    if (pulse_count == 3'(PULSE_CYCLES - 1)) begin
+                        arm         <= 1'b0;
+                        launch      <= REARM;
+                        pulse_count <= '0;
+                    end
+                end
+                REARM: begin
+                    pulse_count <= pulse_count + 3'd1;
+                    if (pulse_count == 3'(REARM_CYCLES - 1)) begin
+                        arm    <= 1'b1;
+                        launch <= ARMED;
+                    end
+                end
+            endcase
+        end
+
+endmodule

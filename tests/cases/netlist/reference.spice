@@ -1,0 +1,3 @@
+.subckt pair a b
++ y vdd vss
+.ends pair
