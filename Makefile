@@ -2,6 +2,7 @@
 # the synthesised controller as kit cells, and the checks
 
 PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CELLS := bias trim_dac ramp string_dac comparator level_shifter pulser_input

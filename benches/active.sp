@@ -1,6 +1,6 @@
 phonoramp core current while calibrating and launching, controller as synthesised kit cells
 .param k=10 kbit4=0 kbit3=1 kbit2=0 kbit1=1 kbit0=0
-.param t_first=2742n spacing=500n
+.param t_first=3142n spacing=500n
 .include ../build/synth/phonoramp_ctrl.spice
 .include channel_core.inc
 .include channel.inc

@@ -22,7 +22,7 @@ rcode0 code0_source code0 1k
 
 .save v(launch) v(out) v(fire) v(ready) v(trim_limit) v(xchan.trim7) v(xchan.trim6) v(xchan.trim5) v(xchan.trim4)
 + v(xchan.trim3) v(xchan.trim2) v(xchan.trim1) v(xchan.trim0) i(vdd)
-.tran 100p {t_end}
+.tran 1n {t_end}
 
 * calibration
 .meas tran t_ready when v(ready)={vdd/2} rise=1
@@ -31,14 +31,14 @@ rcode0 code0_source code0 1k
 .meas tran fire_before_ready max v(fire) from={t_enable} to={t_first - 2n}
 .meas tran edges_before_ready param='(out_before_ready > vddhv/2) + (fire_before_ready > vdd/2)'
 .meas tran limit_high max v(trim_limit)
-.meas tran bit7 find v(xchan.trim7) at={t_end}
-.meas tran bit6 find v(xchan.trim6) at={t_end}
-.meas tran bit5 find v(xchan.trim5) at={t_end}
-.meas tran bit4 find v(xchan.trim4) at={t_end}
-.meas tran bit3 find v(xchan.trim3) at={t_end}
-.meas tran bit2 find v(xchan.trim2) at={t_end}
-.meas tran bit1 find v(xchan.trim1) at={t_end}
-.meas tran bit0 find v(xchan.trim0) at={t_end}
+.meas tran bit7 find v(xchan.trim7) at={t_end - 2n}
+.meas tran bit6 find v(xchan.trim6) at={t_end - 2n}
+.meas tran bit5 find v(xchan.trim5) at={t_end - 2n}
+.meas tran bit4 find v(xchan.trim4) at={t_end - 2n}
+.meas tran bit3 find v(xchan.trim3) at={t_end - 2n}
+.meas tran bit2 find v(xchan.trim2) at={t_end - 2n}
+.meas tran bit1 find v(xchan.trim1) at={t_end - 2n}
+.meas tran bit0 find v(xchan.trim0) at={t_end - 2n}
 .meas tran trim_code param='128*(bit7 > vdd/2) + 64*(bit6 > vdd/2) + 32*(bit5 > vdd/2) + 16*(bit4 > vdd/2) + 8*(bit3 > vdd/2) + 4*(bit2 > vdd/2) + 2*(bit1 > vdd/2) + (bit0 > vdd/2)'
 .meas tran trim_margin param='min(trim_code, 255 - trim_code)'
 

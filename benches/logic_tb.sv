@@ -167,7 +167,7 @@ module logic_tb;
         cycles = ready_ns / 10.0;
         check(ready && !trim_limit && out_en, "ready at K = 10");
         check(trim == expected[7:0], $sformatf("trim %0d, expected %0d at K = 10", trim, expected));
-        check(cycles > 262 && cycles < 266, $sformatf("ready after %0.1f cycles at K = 10", cycles));
+        check(cycles > 302 && cycles < 306, $sformatf("ready after %0.1f cycles at K = 10", cycles));
         check(tap == code, "tap follows CODE after READY");
 
         // launch one clock after READY, a code-0 crossing and a 4-cycle pulse
@@ -210,7 +210,7 @@ module logic_tb;
         expected = expected_trim(20);
         cycles = ready_ns / 10.0;
         check(ready && trim == expected[7:0], $sformatf("trim %0d, expected %0d at K = 20", trim, expected));
-        check(cycles > 342 && cycles < 346, $sformatf("ready after %0.1f cycles at K = 20", cycles));
+        check(cycles > 382 && cycles < 386, $sformatf("ready after %0.1f cycles at K = 20", cycles));
 
         // K outside 10..20 is clamped
         power_down();

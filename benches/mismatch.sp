@@ -1,6 +1,6 @@
 phonoramp mismatch of delay(32) - delay(0) at K = 10, calibration in the loop
 .param k=10 kbit4=0 kbit3=1 kbit2=0 kbit1=1 kbit0=0
-.param t_first=2742n spacing=500n
+.param t_first=3142n spacing=500n
 .include ../netlist/ctrl_cosim.spice
 .include channel_core.inc
 
@@ -20,7 +20,7 @@ rcode1 code_low code1 1k
 rcode0 code_low code0 1k
 
 .save v(launch) v(out)
-.tran 100p {t2 + 0.6*spacing}
+.tran 1n {t2 + 0.6*spacing}
 .meas tran launch1 when v(launch)={vdd/2} rise=1
 .meas tran launch2 when v(launch)={vdd/2} rise=2
 .meas tran out1 when v(out)={vddhv/2} rise=1

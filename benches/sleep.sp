@@ -17,7 +17,7 @@ rcode2 code2 code0 1k
 rcode1 code1 code0 1k
 
 .save i(vdd) i(vhv) v(out)
-.tran 100p 1.5us
+.tran 1n 1.5us
 .meas tran idd_sleep avg i(vdd) from=1us to=1.5us
 .meas tran ihv_sleep avg i(vhv) from=1us to=1.5us
 .meas tran ipd_ua param='-(idd_sleep + ihv_sleep)*1e6'

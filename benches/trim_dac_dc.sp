@@ -50,7 +50,7 @@ tran 0.1n 3.6u
 let vcomp = v(vddb) - v(icomp)
 meas tran ioff_a avg i(vdd) from=60n to=95n
 meas tran idd_a avg i(vdd) from=2.9u to=2.99u
-meas tran i_1us avg i(vhold) from=1.095u to=1.105u
+meas tran i_1us avg i(vhold) from=1.49u to=1.5u
 meas tran i_3us avg i(vhold) from=2.98u to=2.99u
 meas tran i_min avg i(vhold) from=3.25u to=3.29u
 meas tran i_max avg i(vhold) from=3.55u to=3.59u

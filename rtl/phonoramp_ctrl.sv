@@ -15,7 +15,7 @@ module phonoramp_ctrl (
     output logic [5:0] tap
 );
 
-    localparam int WAKE_CYCLES = 100;
+    localparam int WAKE_CYCLES = 140;
     localparam int PRECHARGE_CYCLES = 20;
     localparam int SETTLE_CYCLES = 4;
     localparam int HOLD_CYCLES = 32;
@@ -43,7 +43,7 @@ module phonoramp_ctrl (
 
     // calibration search
     state_t     state;
-    logic [6:0] count;
+    logic [7:0] count;
     logic [2:0] bit_index;
     logic [7:0] result;
     logic [4:0] k_used;
@@ -61,19 +61,19 @@ module phonoramp_ctrl (
             pre       <= 1'b0;
             cal_arm   <= 1'b0;
         end else begin
-            count <= count + 7'd1;
+            count <= count + 8'd1;
             case (state)
                 WAKE: begin
                     bias_en <= 1'b1;
-                    pre     <= count < 7'(PRECHARGE_CYCLES - 1);
+                    pre     <= count < 8'(PRECHARGE_CYCLES - 1);
                     k_used  <= k < 5'd10 ? 5'd10 : k > 5'd20 ? 5'd20 : k;
-                    if (count == 7'(WAKE_CYCLES - 1)) begin
+                    if (count == 8'(WAKE_CYCLES - 1)) begin
                         state <= SETTLE;
                         count <= '0;
                     end
                 end
                 SETTLE:
-                    if (count == 7'(SETTLE_CYCLES - 1)) begin
+                    if (count == 8'(SETTLE_CYCLES - 1)) begin
                         cal_arm <= 1'b1;
                         state   <= RAMP;
                         count   <= '0;
@@ -81,7 +81,7 @@ module phonoramp_ctrl (
                 RAMP:
                     // the launch edge is one after cal_arm rises, and fire_q shows the
                     // sampler's capture at edge K after it one edge later
-                    if (count == 7'(k_used) + 7'd1) begin
+                    if (count == 8'(k_used) + 8'd1) begin
                         cal_arm <= 1'b0;
                         count   <= '0;
                         if (fire_q) result[bit_index] <= 1'b0;
@@ -94,12 +94,12 @@ module phonoramp_ctrl (
                     end
                 HOLD: begin
                     if (result == 8'h00 || result == 8'hff) state <= LIMIT;
-                    else if (count == 7'(HOLD_CYCLES)) state <= DONE;
+                    else if (count == 8'(HOLD_CYCLES)) state <= DONE;
                 end
                 default: count <= count;
             endcase
-            if (state == WAKE && count == 7'(WAKE_CYCLES - 1)) result[7] <= 1'b1;
-            if (state == RAMP && count == 7'(k_used) + 7'd1 && bit_index != 3'd0) result[bit_index - 3'd1] <= 1'b1;
+            if (state == WAKE && count == 8'(WAKE_CYCLES - 1)) result[7] <= 1'b1;
+            if (state == RAMP && count == 8'(k_used) + 8'd1 && bit_index != 3'd0) result[bit_index - 3'd1] <= 1'b1;
         end
 
     assign trim       = result;
