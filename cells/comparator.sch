@@ -6,11 +6,11 @@ S {}
 E {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
-C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=inp}
-C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=inn}
+C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=inp}
+C {devices/ipin.sym} -400 -310 0 0 {name=p4 lab=inn}
 C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=ibias}
-C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=en}
-C {devices/iopin.sym} -400 -220 0 0 {name=p7 lab=out}
+C {devices/ipin.sym} -400 -250 0 0 {name=p6 lab=en}
+C {devices/opin.sym} -400 -220 0 0 {name=p7 lab=out}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.5u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=ibias}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=pbias}
