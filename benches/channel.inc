@@ -1,6 +1,12 @@
 * wake-up, calibration and five launches, with their measures; included after
-* channel_core.inc
+* channel_core.inc by a deck that sets t_first and spacing
 
+.param t_enable=105n
+.param t2={t_first + spacing} t3={t_first + 2*spacing} t4={t_first + 3*spacing} t5={t_first + 4*spacing}
+.param t_end={t5 + spacing}
+
+vdd vdd 0 {vdd}
+vhv vddhv 0 {vddhv}
 iref 0 iref dc 10u
 rref iref 0 10meg
 venable enable_source 0 pwl(0 0 {t_enable} 0 {t_enable + 200p} {vdd})
@@ -19,9 +25,11 @@ rcode3 code3_source code3 1k
 rcode2 code2_source code2 1k
 rcode1 code1_source code1 1k
 rcode0 code0_source code0 1k
+vlaunch launch_source 0 pulse(0 {vdd} {t_first} 200p 200p 20n {spacing})
+rlaunch launch_source launch 50
 
-.save v(launch) v(out) v(fire) v(ready) v(trim_limit) v(xchan.trim7) v(xchan.trim6) v(xchan.trim5) v(xchan.trim4)
-+ v(xchan.trim3) v(xchan.trim2) v(xchan.trim1) v(xchan.trim0) i(vdd)
+.save v(launch) v(out) v(fire) v(ready) v(trim_limit) v(xchan.trim7_c) v(xchan.trim6_c) v(xchan.trim5_c) v(xchan.trim4_c)
++ v(xchan.trim3_c) v(xchan.trim2_c) v(xchan.trim1_c) v(xchan.trim0_c) i(vdd)
 .tran 1n {t_end}
 
 * calibration
@@ -31,14 +39,14 @@ rcode0 code0_source code0 1k
 .meas tran fire_before_ready max v(fire) from={t_enable} to={t_first - 2n}
 .meas tran edges_before_ready param='(out_before_ready > vddhv/2) + (fire_before_ready > vdd/2)'
 .meas tran limit_high max v(trim_limit)
-.meas tran bit7 find v(xchan.trim7) at={t_end - 2n}
-.meas tran bit6 find v(xchan.trim6) at={t_end - 2n}
-.meas tran bit5 find v(xchan.trim5) at={t_end - 2n}
-.meas tran bit4 find v(xchan.trim4) at={t_end - 2n}
-.meas tran bit3 find v(xchan.trim3) at={t_end - 2n}
-.meas tran bit2 find v(xchan.trim2) at={t_end - 2n}
-.meas tran bit1 find v(xchan.trim1) at={t_end - 2n}
-.meas tran bit0 find v(xchan.trim0) at={t_end - 2n}
+.meas tran bit7 find v(xchan.trim7_c) at={t_end - 2n}
+.meas tran bit6 find v(xchan.trim6_c) at={t_end - 2n}
+.meas tran bit5 find v(xchan.trim5_c) at={t_end - 2n}
+.meas tran bit4 find v(xchan.trim4_c) at={t_end - 2n}
+.meas tran bit3 find v(xchan.trim3_c) at={t_end - 2n}
+.meas tran bit2 find v(xchan.trim2_c) at={t_end - 2n}
+.meas tran bit1 find v(xchan.trim1_c) at={t_end - 2n}
+.meas tran bit0 find v(xchan.trim0_c) at={t_end - 2n}
 .meas tran trim_code param='128*(bit7 > vdd/2) + 64*(bit6 > vdd/2) + 32*(bit5 > vdd/2) + 16*(bit4 > vdd/2) + 8*(bit3 > vdd/2) + 4*(bit2 > vdd/2) + 2*(bit1 > vdd/2) + (bit0 > vdd/2)'
 .meas tran trim_margin param='min(trim_code, 255 - trim_code)'
 
@@ -69,4 +77,10 @@ rcode0 code0_source code0 1k
 .meas tran high4 max v(out) from={t4} to={t4 + 0.6*spacing}
 .meas tran high5 max v(out) from={t5} to={t5 + 0.6*spacing}
 .meas tran out_swing_pct param='min(min(min(high1, high2), min(high3, high4)), high5)/vddhv*100'
-.meas tran pulse_width_ns trig v(out) val={vddhv/2} rise=1 targ v(out) val={vddhv/2} fall=1
+.meas tran width1 trig v(out) val={vddhv/2} rise=1 targ v(out) val={vddhv/2} fall=1
+.meas tran width2 trig v(out) val={vddhv/2} rise=2 targ v(out) val={vddhv/2} fall=2
+.meas tran width3 trig v(out) val={vddhv/2} rise=3 targ v(out) val={vddhv/2} fall=3
+.meas tran width4 trig v(out) val={vddhv/2} rise=4 targ v(out) val={vddhv/2} fall=4
+.meas tran width5 trig v(out) val={vddhv/2} rise=5 targ v(out) val={vddhv/2} fall=5
+.meas tran pulse_width_min_ns param='min(min(min(width1, width2), min(width3, width4)), width5)*1e9'
+.meas tran pulse_width_max_ns param='max(max(max(width1, width2), max(width3, width4)), width5)*1e9'

@@ -1,24 +1,15 @@
-* channel, supplies, clock, K, CODE and loads shared by the channel benches; the deck
-* that includes this sets k, kbit4..kbit0, t_first, spacing and the controller
-
-.param t_enable=105n
-.param t2={t_first + spacing} t3={t_first + 2*spacing} t4={t_first + 3*spacing} t5={t_first + 4*spacing}
-.param t_end={t5 + spacing}
+* channel, clock, K and loads shared by the whole-channel decks; the deck that includes
+* this sets k and kbit4..kbit0, includes the controller, and drives the supplies, IREF,
+* ENABLE, CODE and LAUNCH
 
 .include ../netlist/phonoramp.spice
 
 xchan vdd 0 vddhv iref clk enable k4 k3 k2 k1 k0 code5 code4 code3 code2 code1 code0
 + launch out fire ready trim_limit phonoramp
 
-* supplies
-vdd vdd 0 {vdd}
-vhv vddhv 0 {vddhv}
-
-* clock and controls through their source impedance
+* clock and K through their source impedance
 vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 rclk clk_source clk 50
-vlaunch launch_source 0 pulse(0 {vdd} {t_first} 200p 200p 20n {spacing})
-rlaunch launch_source launch 50
 
 vk4 k4_source 0 {kbit4*vdd}
 vk3 k3_source 0 {kbit3*vdd}

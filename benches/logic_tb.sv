@@ -69,9 +69,14 @@ module logic_tb;
         fire = 1'b0;
     end
 
+    // With sampler_race set, the sampler's output changes at the clock edge itself, ahead
+    // of the controller's gated clock, as a late clock net lets it on transistors.
+    bit sampler_race = 1'b0;
+
     always @(posedge gclk or negedge enable)
-        if (!enable) fire_q <= 1'b0;
-        else         fire_q <= #(CLOCK_CQ) fire;
+        if (!enable)           fire_q <= 1'b0;
+        else if (sampler_race) fire_q = fire;
+        else                   fire_q <= #(CLOCK_CQ) fire;
 
     // bookkeeping
     int failures = 0;
@@ -211,6 +216,22 @@ module logic_tb;
         cycles = ready_ns / 10.0;
         check(ready && trim == expected[7:0], $sformatf("trim %0d, expected %0d at K = 20", trim, expected));
         check(cycles > 382 && cycles < 386, $sformatf("ready after %0.1f cycles at K = 20", cycles));
+
+        // a sample that changes at the deciding edge moves neither the search nor the pulse
+        power_down();
+        sampler_race = 1'b1;
+        wake_and_calibrate(10, ready_ns);
+        expected = expected_trim(10);
+        check(ready && trim == expected[7:0], $sformatf("trim %0d, expected %0d with the sampler racing the controller", trim, expected));
+        code = 6'd0;
+        #(400);
+        @(posedge gclk);
+        #(2) launch = 1'b1;
+        #(5) launch = 1'b0;
+        #(200);
+        check(fire_fell_at - fire_rose_at > 39.0 && fire_fell_at - fire_rose_at < 51.0,
+              $sformatf("OUT pulse %0.1f ns with the sampler racing the controller", fire_fell_at - fire_rose_at));
+        sampler_race = 1'b0;
 
         // K outside 10..20 is clamped
         power_down();

@@ -2,19 +2,23 @@ phonoramp power-down current from both supplies, controller as synthesised kit c
 * ENABLE is held low with CLK running, and the bench reference current is off, as the
 * ASIC's reference generator is in power-down
 .param k=10 kbit4=0 kbit3=1 kbit2=0 kbit1=1 kbit0=0
-.param t_first=2us spacing=500n
 .include ../build/synth/phonoramp_ctrl.spice
 .include channel_core.inc
 
-venable enable_source 0 0
-renable enable_source enable 1k
+vdd vdd 0 {vdd}
+vhv vddhv 0 {vddhv}
 rref iref 0 10meg
-vcode code0 0 0
-rcode5 code5 code0 1k
-rcode4 code4 code0 1k
-rcode3 code3 code0 1k
-rcode2 code2 code0 1k
-rcode1 code1 code0 1k
+
+* controls low through their source impedance
+vlow low 0 0
+renable low enable 1k
+rlaunch low launch 50
+rcode5 low code5 1k
+rcode4 low code4 1k
+rcode3 low code3 1k
+rcode2 low code2 1k
+rcode1 low code1 1k
+rcode0 low code0 1k
 
 .save i(vdd) i(vhv) v(out)
 .tran 1n 1.5us

@@ -1,25 +1,12 @@
-* phonoramp channel: analog blocks, interface kit cells and the controller
-.subckt phonoramp vdd vss vddhv iref clk enable k4 k3 k2 k1 k0 code5 code4 code3 code2 code1 code0
-+ launch out fire ready trim_limit
+* phonoramp channel: analog path with its interface cells, and the controlled top
 
-* port buffers
-xbuf_enable enable_b enable vdd vss sg13g2_buf_1
-xbuf_launch launch_b launch vdd vss sg13g2_buf_1
-xbuf_ready ready ready_c vdd vss sg13g2_buf_1
-xbuf_limit trim_limit trim_limit_c vdd vss sg13g2_buf_1
-
-* clock stopped at the root in power-down; a plain AND keeps CLK's edges off every
-* internal node while ENABLE is low, where the kit's latch-based gate still toggles its clock inverters
-xroot gclk_root clk enable_b vdd vss sg13g2_and2_1
-xclock gclk gclk_root vdd vss sg13g2_buf_8
-
-* controller
-xctrl gclk enable_b fire_q k4 k3 k2 k1 k0 code5 code4 code3 code2 code1 code0
-+ bias_en_c pre_c cal_arm_c arm_c out_en_c ready_c trim_limit_c
+* analog path, LAUNCH to OUT
+.subckt phonoramp_path vdd vss vddhv iref launch cal_q bias_en_c pre_c arm_c out_en_c
 + trim7_c trim6_c trim5_c trim4_c trim3_c trim2_c trim1_c trim0_c
-+ tap5_c tap4_c tap3_c tap2_c tap1_c tap0_c vdd vss phonoramp_ctrl
++ tap5_c tap4_c tap3_c tap2_c tap1_c tap0_c out fire fire_raw
 
 * control buffers
+xbuf_launch launch_b launch vdd vss sg13g2_buf_1
 xbuf_bias bias_en bias_en_c vdd vss sg13g2_buf_1
 xbuf_pre pre pre_c vdd vss sg13g2_buf_1
 xbuf_out_en out_en out_en_c vdd vss sg13g2_buf_1
@@ -33,9 +20,8 @@ xbuf_trim2 trim2 trim2_c vdd vss sg13g2_buf_1
 xbuf_trim1 trim1 trim1_c vdd vss sg13g2_buf_1
 xbuf_trim0 trim0 trim0_c vdd vss sg13g2_buf_1
 
-* launch latch: LAUNCH after READY, or the search's launch on a clock edge
+* launch latch: LAUNCH after READY, or the search's launch
 xlaunch launch_q launch_qn launch_b vdd arm vdd vss sg13g2_dfrbp_1
-xcal cal_q cal_qn gclk cal_arm_c enable_b vdd vss sg13g2_dfrbp_1
 xrelease release launch_q cal_q vdd vss sg13g2_or2_1
 xrelease_n release_n release vdd vss sg13g2_inv_1
 
@@ -58,9 +44,37 @@ xcomp vdd vss ramp vtap icomp bias_en comp comparator
 xgate comp_gated comp release vdd vss sg13g2_and2_1
 xshift vdd vss vddhv comp_gated out_en out fire_raw level_shifter
 
-* sampler for the search and the pulse counter
-xsample fire_q fire_qn gclk fire_raw enable_b vdd vss sg13g2_dfrbp_1
-
 * FIRE only after READY, so a recalibrating channel cannot launch its neighbour
 xfire fire fire_raw out_en vdd vss sg13g2_and2_1
+.ends phonoramp_path
+
+* whole channel with its controller
+.subckt phonoramp vdd vss vddhv iref clk enable k4 k3 k2 k1 k0 code5 code4 code3 code2 code1 code0
++ launch out fire ready trim_limit
+
+* port buffers
+xbuf_enable enable_b enable vdd vss sg13g2_buf_1
+xbuf_ready ready ready_c vdd vss sg13g2_buf_1
+xbuf_limit trim_limit trim_limit_c vdd vss sg13g2_buf_1
+
+* clock stopped at the root in power-down; a plain AND keeps CLK's edges off every
+* internal node while ENABLE is low, where the kit's latch-based gate still toggles its clock inverters
+xroot gclk_root clk enable_b vdd vss sg13g2_and2_1
+xclock gclk gclk_root vdd vss sg13g2_buf_8
+
+* controller
+xctrl gclk enable_b fire_q k4 k3 k2 k1 k0 code5 code4 code3 code2 code1 code0
++ bias_en_c pre_c cal_arm_c arm_c out_en_c ready_c trim_limit_c
++ trim7_c trim6_c trim5_c trim4_c trim3_c trim2_c trim1_c trim0_c
++ tap5_c tap4_c tap3_c tap2_c tap1_c tap0_c vdd vss phonoramp_ctrl
+
+* search launch on a clock edge
+xcal cal_q cal_qn gclk cal_arm_c enable_b vdd vss sg13g2_dfrbp_1
+
+xpath vdd vss vddhv iref launch cal_q bias_en_c pre_c arm_c out_en_c
++ trim7_c trim6_c trim5_c trim4_c trim3_c trim2_c trim1_c trim0_c
++ tap5_c tap4_c tap3_c tap2_c tap1_c tap0_c out fire fire_raw phonoramp_path
+
+* sampler for the search and the pulse counter
+xsample fire_q fire_qn gclk fire_raw enable_b vdd vss sg13g2_dfrbp_1
 .ends phonoramp

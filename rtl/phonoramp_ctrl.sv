@@ -35,6 +35,13 @@ module phonoramp_ctrl (
 
     assign rst_n = sync[1];
 
+    // fire re-timed on the falling edge, so no decision reads the sampler at the edge that changes it
+    logic fire_r;
+
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) fire_r <= 1'b0;
+        else        fire_r <= fire_q;
+
     // search clock, gated off once the search has ended
     logic search_on;
     logic search_clk;
@@ -79,12 +86,12 @@ module phonoramp_ctrl (
                         count   <= '0;
                     end
                 RAMP:
-                    // the launch edge is one after cal_arm rises, and fire_q shows the
-                    // sampler's capture at edge K after it one edge later
+                    // the launch edge is one after cal_arm rises, and fire_r holds the
+                    // sampler's capture at edge K after it from the next falling edge
                     if (count == 8'(k_used) + 8'd1) begin
                         cal_arm <= 1'b0;
                         count   <= '0;
-                        if (fire_q) result[bit_index] <= 1'b0;
+                        if (fire_r) result[bit_index] <= 1'b0;
                         if (bit_index == 3'd0) begin
                             state <= HOLD;
                         end else begin
@@ -127,7 +134,7 @@ module phonoramp_ctrl (
                         arm    <= 1'b1;
                     end
                 ARMED:
-                    if (fire_q) begin
+                    if (fire_r) begin
                         launch      <= PULSE;
                         pulse_count <= 3'd1;
                     end
