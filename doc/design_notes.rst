@@ -49,3 +49,72 @@ and the ``logic`` bench counts unknown outputs after every power-down.
 **Power-down clock.** The kit's latch-based clock gate toggles its internal
 clock inverters whatever its enable, so it draws switching current from vdd
 through the whole power-down. CLK is gated at the root by a plain AND gate with ENABLE.
+
+**Search decision raced the sampler.** The search read ``fire_q`` on the same
+clock edge at which the sampler flip-flop could change it, and a late gated
+clock let the controller take the new sample. ``fire_q`` is now re-timed by a
+flop on the falling edge of the controller's ungated clock, and both the search
+and the pulse counter read that flop, which leaves 5 ns of margin on each side.
+The ``logic`` bench runs one calibration and one launch with a sampler whose
+output changes at the clock edge itself. The previous RTL fails that case (trim
+129 against 151), the current RTL passes it.
+
+**OUT pulse up to 51.7 ns.** The four-cycle pulse is counted from the first
+rising clock edge that samples fire, so its width carries up to one clock period
+of sampling delay. The ``channel_k10`` run at typical measures 43.5 to 51.7 ns
+over its five launches, against the 40 to 50 ns window. Sampling fire on both
+clock edges would cut the spread to half a period. This is not done yet.
+
+Supplies
+--------
+
+**OUT rises with vddhv while vdd is absent.** Below about 1.1 V of vddhv no
+device of the output stage conducts, and OUT follows about 45 % of vddhv through
+the output pair's subthreshold leakage until the output NMOS turns on. The
+``powerup`` bench measures a peak of 12.2 % of vddhv at typical, 15.0 % at slow
+and 9.1 % at fast, against the 10 % row, and a 10 us ramp still gives 0.35 V at
+slow. The pulser's input NMOS draws at most 128 nA at that peak, so it does not
+switch, but the row is missed. A weak pull-down on OUT that draws nothing once
+vddhv is up is the candidate fix. It is not done yet.
+
+**Search ends at trim 0 with vddhv absent.** With vddhv at 0 the shifter's
+``level_bar`` sits near 0.24 V, the return inverter on vdd holds fire high
+before every launch, and every trial clears its bit. The search ends at 0
+rather than at 255 as the plan expected. TRIM_LIMIT rises and READY stays low at
+every corner (``hv_absent``), which is the behaviour required.
+
+Simulation
+----------
+
+**Crossings early at the default trtol.** On the analog path, the code-50
+crossing came 0.4 ns early with 1 ns steps at ngspice's default ``trtol`` of 7,
+against runs with 0.1 ns steps. With ``trtol=1`` it agrees with the fine-step
+run within 0.02 ns. The whole channel already runs at ``trtol=1``, which XSPICE
+sets for its bridges, so the path decks set it too. Note that ``xtrtol=7`` on
+the channel would bring the same error back.
+
+**Sine clock.** A sine source squared by a kit buffer avoids the pulse source's
+breakpoints, but the channel run stopped on 'timestep too small' 110 ns after
+ENABLE, and with ``reltol=1e-4`` it ran 2.5 times slower than the pulse clock.
+The pulse clock stays.
+
+**Synthesised controller at transistor level.** The controller synthesised onto
+kit cells adds about 2,400 transistors to the channel's 700. It stops on
+'timestep too small' at the default ``reltol`` and needs ``reltol=1e-4``, and
+then runs at about 1,700 s of CPU per simulated microsecond (0.6 us of the wake
+in 1,040 s at typical). The ``active`` bench needs 3.3 us, about 95 minutes,
+which does not fit a CI run.
+
+Noise
+-----
+
+**Jitter at code 63 three times its stretch limit.** The ``jitter`` bench
+estimates 138 ps rms at typical (123 ps slow, 165 ps fast) from .noise, against
+50 ps and against the plan's 57 ps. The ramp and tap-filter kT/C agree with the
+plan (47 and 63 uV). The comparator's input noise over the bandwidth of its
+first two stages is 239 uV, four times its share, the trim DAC's current noise
+integrated over the ramp is 204 uV, and the string source seen through the tap
+resistance is 142 uV. The comparator alone is 81 to 119 ps. A quieter
+comparator needs a narrower first stage or a larger pair current, and the DAC
+and string sources need heavier degeneration. The row is a stretch goal, and
+none of this is done yet.

@@ -32,17 +32,21 @@ Findings
      - LAUNCH clocks the launch flip-flop, which is held in reset until the
        controller arms it after READY. OUT is a 4-cycle pulse ended by the
        controller, and the next edge is taken 2 cycles after OUT falls.
-     - ``logic`` bench (5 ns LAUNCH, LAUNCH held across READY, launches 1 and 2
-       cycles after OUT falls). A transistor-level ``launch`` bench is not built yet.
+     - ``logic`` bench, and on transistors the ``launch`` bench: a LAUNCH during
+       the search, LAUNCH held across READY, a 5 ns LAUNCH, and launches one and
+       two cycles after OUT falls.
    * - DR-3
      - With vdd absent the shifter can hold OUT at vddhv, and with vddhv absent
-       at ENABLE the search ends at 255 and the delay is 63 % short.
+       at ENABLE the search ends at a trim limit and the delay is far off. On
+       transistors the limit reached is 0, because fire is held high.
      - serious
      - A vdd-absent clamp on OUT in the vddhv domain, an asynchronous reset from
        ENABLE, and TRIM_LIMIT with READY held low at a search limit.
      - ``shifter_tran`` prints ``clamp_out_v`` and ``ihv_clamp_ua``; ``logic``
-       covers TRIM_LIMIT at both limits. The channel ``powerup`` bench is not
-       built yet.
+       covers TRIM_LIMIT at both limits. ``powerup`` ramps each supply first and
+       calibrates after, and ``hv_absent`` enables the channel without vddhv.
+       OUT reaches 12 to 15 % of vddhv while vddhv ramps alone, which misses the
+       10 % row and stays open.
    * - DR-4
      - The trim DAC gate line (9 to 34 pF) slews from the rail through a 10 uA
        diode and is still far from final in the first trial.
@@ -76,8 +80,9 @@ Findings
    * - DR-8
      - The 64-code sweep alone is near the sign-off run limit.
      - serious
-     - The sweep runs in four parts side by side, chosen by ``sweep_part``.
-     - ``sweep`` at ``sweep_part`` 0 to 3; the README records bench times.
+     - The sweep runs in eight parts side by side, chosen by ``sweep_part``, on
+       the analog path without clock or controller (RR-5).
+     - ``sweep`` at ``sweep_part`` 0 to 7; the README records bench times.
    * - DR-9
      - About 30 flip-flops at 100 MHz, which the co-simulated controller never
        shows, take the core current past 0.35 mA.
@@ -101,7 +106,8 @@ Findings
        are counted.
      - minor
      - The sources are degenerated and the stretch row is printed either way.
-     - ``jitter`` (not built yet).
+     - ``jitter`` prints a .noise estimate of 123 to 165 ps over the corners,
+       which misses the stretch limit (see the design notes).
    * - DR-13
      - The bench reference current keeps flowing in power-down.
      - minor
@@ -149,4 +155,98 @@ Findings
      - serious
      - The tap bus passes through kit latches that close while ``release`` is
        high.
-     - A bench that changes CODE just after LAUNCH is not built yet.
+     - ``launch`` moves CODE from 32 to 63 two ns after a LAUNCH and prints the
+       shift of that launch's delay.
+
+First-cut review
+----------------
+
+The first cut was read as netlists and run at every corner outside CI. Each
+finding is listed with its state in this version.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 8 28 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - One pending line over every row let time-outs and crashes pass CI.
+     - serious
+     - ``signoff/pending`` holds one line for each missed row, with its reason
+       and best figure.
+     - The CI log prints every row at every corner.
+   * - RV-2
+     - Whole-channel runs cost 150 to 270 s of CPU per simulated microsecond.
+     - serious
+     - Only ``channel_k10``, ``channel_k20``, ``active``, ``powerup``,
+       ``hv_absent`` and ``launch`` wake the channel with its controller, and
+       ``active`` launches once. ``xtrtol=7`` is not used, because it moves the
+       crossings by 0.4 ns.
+     - README bench times.
+   * - RV-3, RR-2
+     - The search read the sampler on the edge at which it changes.
+     - serious
+     - fire is re-timed on the falling edge of the ungated clock, and the search
+       and the pulse counter read that flop.
+     - ``logic`` runs a calibration and a launch with a sampler that changes at
+       the clock edge. The co-simulated channel ends on trim 149 at typical, K =
+       10, as the analog-path search does.
+   * - RV-4, RR-1
+     - The replica loop on the DAC gate line is unstable.
+     - serious
+     - Open. The 140-cycle wake still hides it.
+     - ``trim_dac_dc`` prints ``idac_settle_pct``.
+   * - RV-5, RR-3
+     - Power-down current is over 2 uA at fast, 85 C.
+     - serious
+     - Open. ``sleep`` reads 2.43 uA.
+     - ``sleep``.
+   * - RV-6
+     - The trim range sits off centre.
+     - serious
+     - Open. The margin rows now run on ``channel_k20`` and on every
+       ``mismatch`` sample as well.
+     - ``trim_margin_k10``, ``trim_margin_k20``, ``trim_margin_mismatch``.
+   * - RV-7
+     - The comparator's 2.9 ns latency at slow takes most of the code-0 margin.
+     - minor
+     - Open, held by the ``comparator_latency`` row against the 2.5 ns budget.
+     - ``comparator_cm``.
+   * - RV-8
+     - INL bows at fast.
+     - minor
+     - Open.
+     - ``inl_code32`` at fast.
+   * - RV-9
+     - The schematic's m-multiplied DAC bits carry a coherent width error.
+     - minor
+     - No change. The schematic's DAC mismatch is pessimistic until the array
+       is drawn.
+     - ``mismatch``.
+   * - RV-10
+     - OUT pulses span 41.8 to 51.7 ns.
+     - minor
+     - Every pulse is now checked. The window is one clock period wide because
+       the pulse is counted from the sampled fire, so the 50 ns limit is missed.
+     - ``pulse_width_min_k10``, ``pulse_width_max_k10``.
+   * - RV-11
+     - The code-0 pedestal at fast is about three offset sigmas.
+     - minor
+     - Open. The forced-offset row is not built yet.
+     - None yet.
+   * - RR-4
+     - The drawn DAC's first row could not fail.
+     - serious
+     - The analog configuration's row is the largest DAC step under mismatch.
+     - The drawn array is not built yet.
+   * - RR-5
+     - CI cannot fit while every bench wakes the whole channel.
+     - serious
+     - ``mismatch`` and ``sweep`` run the analog path and search the trim in the
+       deck by the controller's rule, trial by trial with ``alterparam``.
+     - ``mismatch`` and ``sweep`` print ``trim_code``, which equals the whole
+       channel's at typical.

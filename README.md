@@ -10,20 +10,23 @@ CLK, ENABLE, K, CODE, LAUNCH -> phonoramp_ctrl (SystemVerilog) -> trim, tap, lau
 
 ## Results
 
-All figures are from the schematic, run `signoff sim signoff/phonoramp.toml BENCH --corner typical` on this machine, with the controller co-simulated through d_cosim and Verilator.
+All figures are from the schematic. The channel figures come from `signoff sim signoff/phonoramp.toml BENCH --corner typical` on this machine, with the controller co-simulated through d_cosim and Verilator. The slow and fast columns and the bench times come from the last whole CI run, listed below.
 
-| figure | K = 10 | K = 20 | limit |
+| figure | bench | typical | limit |
 |---|---|---|---|
-| calibration time | 2.63 us | 3.43 us | 5 us |
-| code-50 delay error | +0.27 % | +0.35 % | ±2 % |
-| code-0 delay | 6.40 ns | | 8 ns |
-| INL at codes 1 and 32 | -0.016, -0.019 LSB | | ±0.5 LSB |
-| OUT swing | 101.8 % of vddhv | | 90 % |
-| OUT pulse width | 43.6 ns | | 40 to 50 ns |
-| sigma of delay(32) - delay(0), 2 samples | 0.27 ns | | 1.0 ns |
-| power-down current, fast (synthesised controller) | 2.32 uA | | 2 uA, missed |
+| calibration time, K = 10 and 20 | channel_k10, channel_k20 | 3.03 us, 3.83 us | 5 us |
+| code-50 delay error, K = 10 and 20 | channel_k10, channel_k20 | +0.27 %, +0.34 % | ±2 % |
+| final trim code, K = 10 and 20 | channel_k10, channel_k20 | 149, 32 | 10 or more from 0 and 255 |
+| code-0 delay | channel_k10 | 6.41 ns | 8 ns |
+| INL at codes 1 and 32 | channel_k10 | -0.016, -0.020 LSB | ±0.5 LSB |
+| smallest step over 64 codes, part 3 | sweep | 1.00 LSB | 0 LSB or more |
+| OUT swing | channel_k10 | 101.8 % of vddhv | 90 % |
+| OUT pulse width, five launches | channel_k10 | 43.5 to 51.7 ns | 40 to 50 ns, missed |
+| sigma of delay(32) - delay(0), 2 samples | mismatch | 0.52 ns | 1.0 ns |
+| power-down current, fast | sleep | 2.43 uA | 2 uA, missed |
+| rms jitter at code 63, .noise estimate | jitter | 138 ps | 50 ps, stretch, missed |
 
-The K = 10 figures come from a run with a 100-cycle wake wait. The wait is now 140 cycles, and the channel benches have not been rerun since. The channel_k10 run took 771 s of CPU for 5.2 us of transient. Slow and fast corners, the 64-code sweep, the `active` bench and the whole CI have not been run yet, so no CI wall time is recorded. Every open item is in `signoff/pending`.
+The analog-path benches (`mismatch`, `sweep`) search the trim code in the deck by the controller's rule and reach trim 149 at typical, as the whole channel does. The `active` bench, with the controller as its synthesised netlist of kit cells, runs at about 1,700 s of CPU per simulated microsecond and cannot finish inside its 30-minute limit in CI. Every open item is in `signoff/pending`.
 
 ## Set-up
 
@@ -32,4 +35,4 @@ make channel    # builds the cells, the controller library and the synthesised c
 make test       # unit tests, the controller bench and signoff run on every configuration in signoff/
 ```
 
-The project needs `signoff`, the sign-off command installed on the machine, together with xschem, ngspice with XSPICE, Verilator, Icarus Verilog, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. `.ci/run` installs the remaining packages and calls `make test`.
+The project needs `signoff`, the sign-off command installed on the machine, together with xschem, ngspice with XSPICE, Verilator, Icarus Verilog, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. `.ci/run` installs the remaining packages, calls `make test` and prints `signoff/pending`.
