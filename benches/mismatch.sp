@@ -8,9 +8,13 @@ let codes = vector(2)*32
 .include search.ctl
 .include launches.ctl
 
-let delay0_ns = delays[0]
-let span32_ns = delays[1] - delays[0]
-echo "delay0_ns = $&delay0_ns"
-echo "span32_ns = $&span32_ns"
+if complete > 0
+  let delay0_ns = delays[0]
+  let span32_ns = delays[1] - delays[0]
+  echo "delay0_ns = $&delay0_ns"
+  echo "span32_ns = $&span32_ns"
+else
+  echo "a launch gave no OUT edge, so no delay is printed"
+end
 .endc
 .end

@@ -66,7 +66,9 @@ xneighbour neighbour fire vdd 0 sg13g2_buf_1
 xsampler sampled sampled_bar 0 fire_raw vdd vdd 0 sg13g2_dfrbp_1
 
 * Crossings came out 0.4 ns early at the default trtol of 7 with 1 ns steps. The
-* whole channel runs at trtol 1, which XSPICE sets, so the path does the same.
-.option trtol=1
+* whole channel runs at trtol 1, which XSPICE sets, so the path does the same. At
+* the default reltol one mismatch sample stopped on 'timestep too small' in a bus
+* buffer.
+.option trtol=1 reltol=1e-4
 .param t_stop={out_on ? 30n + 15n*k : 25n + 10n*k}
 .tran 1n {t_stop}

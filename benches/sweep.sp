@@ -25,16 +25,20 @@ while position < 9
 end
 .include launches.ctl
 
-let lsb_ns = (delays[1] - delays[0])/63
-let position = 0
-while position < 8
-  let steps[position] = (delays[position + 3] - delays[position + 2])/lsb_ns
-  let position = position + 1
+if complete > 0
+  let lsb_ns = (delays[1] - delays[0])/63
+  let position = 0
+  while position < 8
+    let steps[position] = (delays[position + 3] - delays[position + 2])/lsb_ns
+    let position = position + 1
+  end
+  let min_step_lsb = vecmin(steps)
+  let max_step_lsb = vecmax(steps)
+  echo "lsb_ns = $&lsb_ns"
+  echo "min_step_lsb = $&min_step_lsb"
+  echo "max_step_lsb = $&max_step_lsb"
+else
+  echo "a launch gave no OUT edge, so no step is printed"
 end
-let min_step_lsb = vecmin(steps)
-let max_step_lsb = vecmax(steps)
-echo "lsb_ns = $&lsb_ns"
-echo "min_step_lsb = $&min_step_lsb"
-echo "max_step_lsb = $&max_step_lsb"
 .endc
 .end
