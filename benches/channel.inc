@@ -3,7 +3,7 @@
 
 .param t_enable=105n
 .param t2={t_first + spacing} t3={t_first + 2*spacing} t4={t_first + 3*spacing} t5={t_first + 4*spacing}
-.param t_end={t5 + 0.5*spacing}
+.param t_end={t5 + 0.62*spacing}
 
 vdd vdd 0 {vdd}
 vhv vddhv 0 {vddhv}
@@ -71,11 +71,11 @@ rlaunch launch_source launch 50
 .meas tran lsb_ns param='(delay63_ns - delay0_ns)/63'
 .meas tran inl1_lsb param='(delay1_ns - delay0_ns - lsb_ns)/lsb_ns'
 .meas tran inl32_lsb param='(delay32_ns - delay0_ns - 32*lsb_ns)/lsb_ns'
-.meas tran high1 max v(out) from={t_first} to={t_first + 0.45*spacing}
-.meas tran high2 max v(out) from={t2} to={t2 + 0.45*spacing}
-.meas tran high3 max v(out) from={t3} to={t3 + 0.45*spacing}
-.meas tran high4 max v(out) from={t4} to={t4 + 0.45*spacing}
-.meas tran high5 max v(out) from={t5} to={t5 + 0.45*spacing}
+.meas tran high1 max v(out) from={t_first} to={t_first + 0.55*spacing}
+.meas tran high2 max v(out) from={t2} to={t2 + 0.55*spacing}
+.meas tran high3 max v(out) from={t3} to={t3 + 0.55*spacing}
+.meas tran high4 max v(out) from={t4} to={t4 + 0.55*spacing}
+.meas tran high5 max v(out) from={t5} to={t5 + 0.55*spacing}
 .meas tran out_swing_pct param='min(min(min(high1, high2), min(high3, high4)), high5)/vddhv*100'
 .meas tran width1 trig v(out) val={vddhv/2} rise=1 targ v(out) val={vddhv/2} fall=1
 .meas tran width2 trig v(out) val={vddhv/2} rise=2 targ v(out) val={vddhv/2} fall=2

@@ -26,11 +26,11 @@ phonoramp channel at K = 10: supply order, wake and calibrate, LAUNCH handling, 
 .param t_moved={t_relaunch + 2n}
 
 * Each code launches at least 300 ns after the previous OUT falls, because the tap hold
-* latches only let the tap move then. Code 1 fires about 1 ns after a clock edge, which
+* latches only let the tap move then. Code 1 fires 1 to 2 ns after a clock edge, which
 * gives the widest OUT pulse. The other codes fire well clear of an edge at every corner.
-.param t_code1={ready_edge + 453n} t_code32={ready_edge + 777n}
-.param t_code50={ready_edge + 1157n} t_code63={ready_edge + 1607n}
-.param t_end={t_code63 + 143n}
+.param t_code1={ready_edge + 453n} t_code32={ready_edge + 815n}
+.param t_code50={ready_edge + 1235n} t_code63={ready_edge + 1687n}
+.param t_end={t_code63 + 183n}
 
 * supplies and reference
 vdd vdd_source 0 pwl(0 0 {vdd_up} 0 {vdd_up + t_ramp} {vdd} {vdd_down} {vdd} {vdd_down + t_ramp} 0
