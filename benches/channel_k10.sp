@@ -26,8 +26,9 @@ phonoramp channel at K = 10: supply order, wake and calibrate, LAUNCH handling, 
 .param t_moved={t_relaunch + 2n}
 
 * Each code launches at least 300 ns after the previous OUT falls, because the tap hold
-* latches only let the tap move then. Code 1 fires 1 to 2 ns after a clock edge, which
-* gives the widest OUT pulse. The other codes fire well clear of an edge at every corner.
+* latches only let the tap move then. Every code fires at least 4 ns before the clock edge
+* that samples it, so no pulse ends a period late at another corner. Code 1 fires 1 to 2 ns
+* after the edge before, which gives a near-worst OUT pulse width.
 .param t_code1={ready_edge + 453n} t_code32={ready_edge + 815n}
 .param t_code50={ready_edge + 1235n} t_code63={ready_edge + 1687n}
 .param t_end={t_code63 + 183n}

@@ -71,7 +71,7 @@ Supplies
 **OUT rises with vddhv while vdd is absent.** Below about 1.1 V of vddhv no
 device of the output stage conducts, and OUT follows about 45 % of vddhv through
 the output pair's subthreshold leakage until the output NMOS turns on. The
-``powerup`` bench measures a peak of 12.2 % of vddhv at typical, 15.0 % at slow
+``channel_k10`` bench measures a peak of 12.2 % of vddhv at typical, 15.0 % at slow
 and 9.1 % at fast, against the 10 % row, and a 10 us ramp still gives 0.35 V at
 slow. The pulser's input NMOS draws at most 128 nA at that peak, so it does not
 switch, but the row is missed. A weak pull-down on OUT that draws nothing once
@@ -118,3 +118,16 @@ resistance is 142 uV. The comparator alone is 81 to 119 ps. A quieter
 comparator needs a narrower first stage or a larger pair current, and the DAC
 and string sources need heavier degeneration. The row is a stretch goal, and
 none of this is done yet.
+
+**Whole-channel runs past their limit in CI.** With eight runs side by side the
+channel ran at about 220 s of CPU per simulated microsecond rather than 160 s
+alone, and ``channel_k10`` and ``channel_k20`` were stopped at 20 minutes at
+slow and fast. The launch and power-up cases now run ahead of ``channel_k10``'s
+codes in one wake, the K = 20 launches are 600 ns apart, and every run ends once
+its last OUT pulse has fallen. Each launch still comes 300 ns after the previous
+OUT pulse ends, which ``tap_settle_k10`` holds.
+
+**Timestep too small on the analog path.** One mismatch sample and one sweep
+part stopped in a bus buffer at ngspice's default ``reltol``. The path decks run
+at ``reltol=1e-4``, which costs about 40 % more CPU, and the failing sample then
+runs through.

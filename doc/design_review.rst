@@ -32,9 +32,9 @@ Findings
      - LAUNCH clocks the launch flip-flop, which is held in reset until the
        controller arms it after READY. OUT is a 4-cycle pulse ended by the
        controller, and the next edge is taken 2 cycles after OUT falls.
-     - ``logic`` bench, and on transistors the ``launch`` bench: a LAUNCH during
-       the search, LAUNCH held across READY, a 5 ns LAUNCH, and launches one and
-       two cycles after OUT falls.
+     - ``logic`` bench, and on transistors ``channel_k10``: a LAUNCH during the
+       search, LAUNCH held across READY, a 5 ns LAUNCH, and launches one and two
+       cycles after OUT falls.
    * - DR-3
      - With vdd absent the shifter can hold OUT at vddhv, and with vddhv absent
        at ENABLE the search ends at a trim limit and the delay is far off. On
@@ -43,7 +43,7 @@ Findings
      - A vdd-absent clamp on OUT in the vddhv domain, an asynchronous reset from
        ENABLE, and TRIM_LIMIT with READY held low at a search limit.
      - ``shifter_tran`` prints ``clamp_out_v`` and ``ihv_clamp_ua``; ``logic``
-       covers TRIM_LIMIT at both limits. ``powerup`` ramps each supply first and
+       covers TRIM_LIMIT at both limits. ``channel_k10`` ramps each supply first and
        calibrates after, and ``hv_absent`` enables the channel without vddhv.
        OUT reaches 12 to 15 % of vddhv while vddhv ramps alone, which misses the
        10 % row and stays open.
@@ -155,8 +155,9 @@ Findings
      - serious
      - The tap bus passes through kit latches that close while ``release`` is
        high.
-     - ``launch`` moves CODE from 32 to 63 two ns after a LAUNCH and prints the
-       shift of that launch's delay.
+     - ``channel_k10`` moves CODE from 0 to 63 two ns after a code-0 LAUNCH and
+       prints the shift of that launch's delay against a code-0 launch with CODE
+       held.
 
 First-cut review
 ----------------
@@ -182,9 +183,10 @@ finding is listed with its state in this version.
    * - RV-2
      - Whole-channel runs cost 150 to 270 s of CPU per simulated microsecond.
      - serious
-     - Only ``channel_k10``, ``channel_k20``, ``active``, ``powerup``,
-       ``hv_absent`` and ``launch`` wake the channel with its controller, and
-       ``active`` launches once. ``xtrtol=7`` is not used, because it moves the
+     - Only ``channel_k10``, ``channel_k20``, ``active`` and ``hv_absent`` wake
+       the channel with its controller. ``channel_k10`` carries the supply order
+       and the LAUNCH cases ahead of its five codes, so one wake serves all
+       three, and ``active`` launches once. ``xtrtol=7`` is not used, because it moves the
        crossings by 0.4 ns.
      - README bench times.
    * - RV-3, RR-2
