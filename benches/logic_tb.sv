@@ -128,6 +128,15 @@ module logic_tb;
         ready_ns = $realtime - enabled_ns;
     endtask
 
+    task automatic launch_and_check_pulse(input string when);
+        @(posedge gclk);
+        #(2) launch = 1'b1;
+        #(5) launch = 1'b0;
+        #(200);
+        check(fire_fell_at - fire_rose_at > 39.0 && fire_fell_at - fire_rose_at < 51.0,
+              $sformatf("OUT pulse %0.1f ns%s", fire_fell_at - fire_rose_at, when));
+    endtask
+
     task automatic power_down();
         enable = 1'b0;
         #(1);
@@ -176,12 +185,7 @@ module logic_tb;
         check(tap == code, "tap follows CODE after READY");
 
         // launch one clock after READY, a code-0 crossing and a 4-cycle pulse
-        @(posedge gclk);
-        #(2) launch = 1'b1;
-        #(5) launch = 1'b0;
-        #(200);
-        check(fire_fell_at - fire_rose_at > 39.0 && fire_fell_at - fire_rose_at < 51.0,
-              $sformatf("OUT pulse %0.1f ns", fire_fell_at - fire_rose_at));
+        launch_and_check_pulse("");
 
         // a LAUNCH one cycle after OUT falls is ignored, two cycles after is taken
         code = 6'd32;
@@ -225,12 +229,7 @@ module logic_tb;
         check(ready && trim == expected[7:0], $sformatf("trim %0d, expected %0d with the sampler racing the controller", trim, expected));
         code = 6'd0;
         #(400);
-        @(posedge gclk);
-        #(2) launch = 1'b1;
-        #(5) launch = 1'b0;
-        #(200);
-        check(fire_fell_at - fire_rose_at > 39.0 && fire_fell_at - fire_rose_at < 51.0,
-              $sformatf("OUT pulse %0.1f ns with the sampler racing the controller", fire_fell_at - fire_rose_at));
+        launch_and_check_pulse(" with the sampler racing the controller");
         sampler_race = 1'b0;
 
         // K outside 10..20 is clamped
