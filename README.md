@@ -10,23 +10,49 @@ CLK, ENABLE, K, CODE, LAUNCH -> phonoramp_ctrl (SystemVerilog) -> trim, tap, lau
 
 ## Results
 
-All figures are from the schematic. The channel figures come from `signoff sim signoff/phonoramp.toml BENCH --corner typical` on this machine, with the controller co-simulated through d_cosim and Verilator. The slow and fast columns and the bench times come from the last whole CI run, listed below.
+All figures are from the schematic. They come from one whole CI run of `.ci/run` on a clean clone on this machine (8 cores, 47 minutes of wall time), in which `signoff run signoff/phonoramp.toml` ran every bench at every corner with the controller co-simulated through d_cosim and Verilator. The corners are typical (tt, 1.2 V, 27 C, vddhv 3.3 V), slow (ss, 1.08 V, 0 C, 3.0 V, passives wcs) and fast (ff, 1.32 V, 85 C, 3.6 V, passives bcs).
 
-| figure | bench | typical | limit |
+| figure | bench | typical | slow | fast | limit |
+|---|---|---|---|---|---|
+| calibration time, K = 10 | channel_k10 | 3.03 us | 3.03 us | 3.03 us | 5 us |
+| calibration time, K = 20 | channel_k20 | 3.83 us | 3.83 us | 3.83 us | 5 us |
+| code-50 delay error, K = 10 | channel_k10 | +0.26 % | +0.06 % | +0.45 % | ±2 % |
+| code-50 delay error, K = 20 | channel_k20 | +0.35 % | +0.13 % | +0.25 % | ±2 % |
+| final trim code, K = 10 | channel_k10 | 149 | 193 | 109 | 10 or more from 0 and 255 |
+| final trim code, K = 20 | channel_k20 | 32 | 53 | 13 | 10 or more from 0 and 255 |
+| code-0 delay | channel_k10 | 6.42 ns | 7.26 ns | 6.01 ns | 8 ns |
+| INL at code 1 | channel_k10 | -0.020 LSB | -0.011 LSB | -0.025 LSB | ±0.5 LSB |
+| INL at code 32 | channel_k10 | -0.022 LSB | +0.117 LSB | -0.265 LSB | ±0.5 LSB |
+| OUT swing, every launch | channel_k10 | 101.8 % | 102.0 % | 101.5 % | 90 % of vddhv |
+| OUT pulse width, six launches | channel_k10 | 44.5 to 50.7 ns | 44.4 to 51.7 ns | 44.6 to 50.8 ns | 40 to 50 ns, missed |
+| OUT while vddhv ramps with vdd absent | channel_k10 | 12.2 % | 15.0 % | 9.1 % | 10 % of vddhv, missed |
+| smallest step over 64 codes | sweep, 8 parts | 0.98 LSB | | | 0 LSB or more |
+| sigma of delay(32) - delay(0), 20 samples | mismatch | 0.45 ns | | | 1.0 ns |
+| trim code with vddhv absent at ENABLE | hv_absent | 0, TRIM_LIMIT high, READY low | same | same | a limit, READY low |
+| power-down current | sleep | | | 2.43 uA | 2 uA, missed |
+| comparator latency at code 0 | comparator_cm | 2.67 ns | 2.95 ns | 2.61 ns | 2.5 ns budget, missed |
+| rms jitter at code 63, .noise estimate | jitter | 138 ps | 123 ps | 165 ps | 50 ps, stretch, missed |
+
+The `active` bench, with the controller as its synthesised netlist of kit cells at transistor level, is stopped at its 30-minute limit in CI. Run outside CI by ngspice on the deck that `signoff sim` wrote for it, it took 6,697 s and gave 0.256 mA at typical (limit 0.35 mA), with trim 149 and a code-0 delay of 6.41 ns, as the co-simulated channel gives. The analog-path benches (`mismatch`, `sweep`) search the trim code in the deck by the controller's rule and also reach trim 149 at typical. Every open item is in `signoff/pending`.
+
+### Bench times
+
+Seconds of wall time for each ngspice run in the same CI run, eight runs side by side.
+
+| bench | runs | longest run | all runs |
 |---|---|---|---|
-| calibration time, K = 10 and 20 | channel_k10, channel_k20 | 3.03 us, 3.83 us | 5 us |
-| code-50 delay error, K = 10 and 20 | channel_k10, channel_k20 | +0.27 %, +0.34 % | ±2 % |
-| final trim code, K = 10 and 20 | channel_k10, channel_k20 | 149, 32 | 10 or more from 0 and 255 |
-| code-0 delay | channel_k10 | 6.41 ns | 8 ns |
-| INL at codes 1 and 32 | channel_k10 | -0.016, -0.020 LSB | ±0.5 LSB |
-| smallest step over 64 codes, part 3 | sweep | 1.00 LSB | 0 LSB or more |
-| OUT swing | channel_k10 | 101.8 % of vddhv | 90 % |
-| OUT pulse width, five launches | channel_k10 | 43.5 to 51.7 ns | 40 to 50 ns, missed |
-| sigma of delay(32) - delay(0), 2 samples | mismatch | 0.52 ns | 1.0 ns |
-| power-down current, fast | sleep | 2.43 uA | 2 uA, missed |
-| rms jitter at code 63, .noise estimate | jitter | 138 ps | 50 ps, stretch, missed |
+| channel_k10 | 3 corners | 942 s | 2,696 s |
+| channel_k20 | 3 corners | 1,179 s | 3,342 s |
+| hv_absent | 3 corners | 495 s | 1,399 s |
+| active | typical | stopped at 1,800 s | 1,800 s |
+| mismatch | 20 samples at typical | 136 s | 2,528 s |
+| sweep | 8 parts at typical | 284 s | 2,046 s |
+| sleep | fast | 273 s | 273 s |
+| jitter | 3 corners | 150 s | 356 s |
+| comparator_cm | 3 corners | 52 s | 143 s |
+| trim_dac_dc | 3 corners | 61 s | 158 s |
 
-The analog-path benches (`mismatch`, `sweep`) search the trim code in the deck by the controller's rule and reach trim 149 at typical, as the whole channel does. The `active` bench, with the controller as its synthesised netlist of kit cells, runs at about 1,700 s of CPU per simulated microsecond and cannot finish inside its 30-minute limit in CI. Every open item is in `signoff/pending`.
+The whole CI run took 2,817 s. `active` starts once the channel runs have finished, about 17 minutes in, and its 30-minute limit sets the end of the run.
 
 ## Set-up
 
