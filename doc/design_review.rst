@@ -75,8 +75,11 @@ Findings
      - serious
      - The tap moves to CODE after the last sample and READY rises 32 cycles
        later. CODE must be stable 300 ns before LAUNCH.
-     - The channel benches launch their first code one clock after READY
-       (``first_launch_after_ready_ns``), and ``string_taps`` prints ``settle_ns``.
+     - ``channel_k20`` launches its first code one clock after READY
+       (``first_launch_after_ready_ns``) and ``channel_k10`` two clocks after,
+       behind a LAUNCH held across READY. ``string_taps`` prints ``settle_ns``
+       (279 ns at slow), and ``tap_settle_k10`` holds 300 ns between each OUT
+       fall and the next launch.
    * - DR-8
      - The 64-code sweep alone is near the sign-off run limit.
      - serious
@@ -95,7 +98,8 @@ Findings
        search to 255.
      - minor
      - fire is returned with OUT's polarity.
-     - ``shifter_tran`` prints ``fire_delay_ns`` from a rising input.
+     - ``shifter_tran`` prints ``fire_delay_ns`` from a rising input, and every
+       channel bench calibrates, which needs fire with OUT's polarity.
    * - DR-11
      - Tap 63 reaches 0.397 V with IREF 20 % high, close to a 0.35 V input limit.
      - minor
@@ -252,3 +256,7 @@ finding is listed with its state in this version.
        deck by the controller's rule, trial by trial with ``alterparam``.
      - ``mismatch`` and ``sweep`` print ``trim_code``, which equals the whole
        channel's at typical.
+
+``shifter_tran`` and ``string_taps`` carry no row, so ``signoff run`` does not
+run them. They were run by ``signoff sim`` at the three corners while the
+channel was designed, and their figures above come from those runs.
