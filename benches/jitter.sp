@@ -1,5 +1,5 @@
 phonoramp jitter at code 63, K = 10, estimated from .noise at the crossing
-.param k=10 trim=224 code=50 out_on=1
+.param k=10 trim=128 code=50 out_on=0
 .include path.inc
 
 * ngspice has no periodic noise analysis and its devices are silent in transient, so the
@@ -30,13 +30,9 @@ xstring_copy vdd 0 string_top tap5 tap4 tap3 tap2 tap1 tap0 vtap_copy string_dac
 
 .control
 save v(launch) v(fire_raw) v(k_level) v(vdd) v(xpath.release) v(xpath.ramp) v(xpath.vtap)
-+ v(xpath.xstring.level50) v(xpath.istr) v(string_top) v(dac_copy) v(hold)
++ v(xpath.istr) v(string_top) v(dac_copy) v(hold)
 
 setplot const
-let trim_used = -1
-let trim_next = 224
-let passes = 0
-let done = 0
 let slope = 0
 let ramp_time = 0
 let cross_level = 0
@@ -50,49 +46,14 @@ let comparator_noise = 0
 let comparator_total = 0
 let slope_mv_ns = 0
 let ramp_time_ns = 0
+.include search.ctl
 
-* trim by the search's rule
-* Each pass predicts the code-50 delay at every trim from one launch, with the DAC current
-* taken as 80 always-on units plus trim, and keeps the largest trim whose fire misses
-* edge K, as the search does. The pass at that trim confirms it.
-alterparam code = 50
-while done eq 0
-  let trim_used = trim_next
-  alterparam trim = $&trim_used
-  reset
-  run
-  let half = v(vdd)[0]/2
-  let level50 = v(xpath.xstring.level50)[0]
-  let launch_at = -1
-  let release_at = -1
-  let level50_at = -1
-  let fire_at = -1
-  meas tran launch_at when v(launch)=$&half rise=1
-  meas tran release_at when v(xpath.release)=$&half rise=1
-  meas tran level50_at when v(xpath.ramp)=$&level50 rise=1
-  meas tran fire_at when v(fire_raw)=$&half rise=1
-  let ramp50 = level50_at - release_at
-  let budget = v(k_level)[0]*10e-9 - (fire_at - launch_at - ramp50)
-  let trim_next = ceil(ramp50*(80 + trim_used)/budget) - 81
-  if trim_next lt 0
-    let trim_next = 0
-  end
-  if trim_next gt 255
-    let trim_next = 255
-  end
-  if (launch_at lt 0) + (release_at lt 0) + (level50_at lt 0) + (fire_at lt 0)
-    let trim_next = -1
-  end
-  let passes = passes + 1
-  let done = (trim_next eq trim_used) + (trim_next lt 0) + (passes ge 4)
-end
-let usable = (trim_next eq trim_used)*(trim_used gt 0)*(trim_used lt 255)
-
-* a trim that moves or sits at a limit leaves no channel to judge, so nothing is printed
-if usable eq 0
-  echo "no jitter estimate: trim $&trim_used, next $&trim_next after $&passes passes"
+* a search that ends at a limit leaves no channel to judge, so nothing is printed
+if trim_margin eq 0
+  echo "no jitter estimate: the search ended at trim $&result"
 else
-  echo "trim_code = $&trim_used"
+  alterparam trim = $&result
+  alterparam out_on = 1
 
   * code-63 ramp at that trim
   alterparam code = 63
