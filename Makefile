@@ -10,9 +10,9 @@ CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 RTL := rtl/phonoramp_ctrl.sv rtl/phonoramp_clock_gate.sv
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all cells rtl synth logic test channel clean
+.PHONY: all cells rtl synth layout logic test channel crossings clean
 
-all: cells rtl synth
+all: cells rtl synth layout
 
 cells: $(CELL_NETLISTS)
 
@@ -39,10 +39,21 @@ build/synth/phonoramp_ctrl.v: $(RTL) flow/synth.tcl
 build/synth/phonoramp_ctrl.spice: build/synth/phonoramp_ctrl.v flow/netlist_spice.py netlist/ctrl_cosim.spice
 	$(PYTHON) flow/netlist_spice.py $< --kit $(KIT_CELLS) --like netlist/ctrl_cosim.spice -o $@
 
+layout: build/layout/trim_dac.gds
+
+build/layout/trim_dac.gds: layout/trim_dac.tcl
+	@rm -f $@ && mkdir -p build/layout
+	echo 'source layout/trim_dac.tcl' | magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc >build/layout/magic.log 2>&1
+	@test -s $@ || (cat build/layout/magic.log; exit 1)
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 channel: all
 	signoff sim signoff/phonoramp.toml channel_k10 --corner typical
+
+# outside CI: corner crossings of the block benches, written to doc/crossings.rst
+crossings: all
+	sh crossings/run.sh
 
 logic: build/logic/logic_tb
 	vvp -n $<

@@ -1,5 +1,5 @@
 phonoramp channel at K = 10: supply order, wake and calibrate, LAUNCH handling, then codes 0 1 32 50 63
-.param k=10 kbit4=0 kbit3=1 kbit2=0 kbit1=1 kbit0=0
+.param k=10 kbit4=0 kbit3=1 kbit2=0 kbit1=1 kbit0=0 iref_dc=10u
 .include ../netlist/ctrl_cosim.spice
 .include channel_core.inc
 
@@ -26,9 +26,7 @@ phonoramp channel at K = 10: supply order, wake and calibrate, LAUNCH handling, 
 .param t_moved={t_relaunch + 2n}
 
 * Each code launches at least 300 ns after the previous OUT falls, because the tap hold
-* latches only let the tap move then. Every code fires at least 4 ns before the clock edge
-* that samples it, so no pulse ends a period late at another corner. Code 1 fires 1 to 2 ns
-* after the edge before, which gives a near-worst OUT pulse width.
+* latches only let the tap move then.
 .param t_code1={ready_edge + 453n} t_code32={ready_edge + 815n}
 .param t_code50={ready_edge + 1235n} t_code63={ready_edge + 1687n}
 .param t_end={t_code63 + 183n}
@@ -41,7 +39,7 @@ vhv vddhv_source 0 pwl(0 0 {hv_up} 0 {hv_up + t_ramp} {vddhv} {hv_down} {vddhv} 
 + {hv_up2} 0 {hv_up2 + t_ramp} {vddhv})
 rhv vddhv_source vddhv 1
 
-iref 0 iref pwl(0 0 {t_iref} 0 {t_iref + 10n} 10u)
+iref 0 iref pwl(0 0 {t_iref} 0 {t_iref + 10n} {iref_dc})
 rref iref 0 10meg
 venable enable_source 0 pwl(0 0 {t_enable} 0 {t_enable + 200p} {vdd})
 renable enable_source enable 1k
@@ -180,4 +178,7 @@ rlaunch launch_source launch 50
 .meas tran out_swing_pct param='min(min(min(high_short, high_relaunch), min(high1, high32)), min(high50, high63))/vddhv*100'
 .meas tran pulse_width_min_ns param='min(min(min(short_launch_width_ns, relaunch_width_ns), min(fall1 - out1, fall32 - out32)*1e9), min(fall50 - out50, fall63 - out63)*1e9)'
 .meas tran pulse_width_max_ns param='max(max(max(short_launch_width_ns, relaunch_width_ns), max(fall1 - out1, fall32 - out32)*1e9), max(fall50 - out50, fall63 - out63)*1e9)'
+* With the drawn trim DAC's extraction this run stopped on 'timestep too small' at fast
+* (2.8 us) at the default reltol; 5e-4 runs through.
+.option reltol=5e-4
 .end

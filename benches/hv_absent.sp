@@ -44,4 +44,7 @@ rlaunch launch_source launch 50
 * with vddhv absent the shifter's return holds fire high, so every trial fires and the
 * search ends at 0 rather than 255
 .include trim_code.inc
+* channel_k10 with the drawn trim DAC's extraction stopped on 'timestep too small' at fast
+* at the default reltol, so this deck takes the same 5e-4.
+.option reltol=5e-4
 .end

@@ -11,20 +11,36 @@ module logic_tb;
     logic [4:0] k = 5'd10;
     logic [5:0] code = 6'd0;
 
-    logic       gclk, fire_q, bias_en, pre, cal_arm, arm, out_en, ready, trim_limit;
+    logic       gclk, rst_n, fire_q, fire_fall_q;
+    wire        ctrl_bias_en, ctrl_pre, ctrl_cal_arm, ctrl_arm, ctrl_out_en, ctrl_ready, ctrl_trim_limit;
+    wire  [7:0] ctrl_trim;
+    wire  [5:0] ctrl_tap;
+    logic       bias_en, pre, cal_arm, arm, out_en, ready, trim_limit;
     logic [7:0] trim;
     logic [5:0] tap;
 
     always #5 clk = ~clk;
 
-    // channel model: root clock gate, launch latch, ramp and comparator, sampler
+    // channel model: root clock gate, reset synchroniser and clamps, launch latch, ramp
+    // and comparator, samplers
     phonoramp_clock_gate root_gate (.clk(clk), .enable(enable), .gated(gclk));
 
+    logic sync_first;
+
+    always @(posedge gclk or negedge enable)
+        if (!enable) {rst_n, sync_first} <= 2'b00;
+        else         {rst_n, sync_first} <= {sync_first, 1'b1};
+
     phonoramp_ctrl dut (
-        .clk(gclk), .enable(enable), .fire_q(fire_q), .k(k), .code(code),
-        .bias_en(bias_en), .pre(pre), .cal_arm(cal_arm), .arm(arm), .out_en(out_en),
-        .ready(ready), .trim_limit(trim_limit), .trim(trim), .tap(tap)
+        .clk(gclk), .rst_n(rst_n), .fire_q(fire_q), .fire_fall_q(fire_fall_q), .k(k), .code(code),
+        .bias_en(ctrl_bias_en), .pre(ctrl_pre), .cal_arm(ctrl_cal_arm), .arm(ctrl_arm),
+        .out_en(ctrl_out_en), .ready(ctrl_ready), .trim_limit(ctrl_trim_limit),
+        .trim(ctrl_trim), .tap(ctrl_tap)
     );
+
+    assign {bias_en, pre, cal_arm, arm, out_en, ready, trim_limit, trim, tap} =
+        {ctrl_bias_en, ctrl_pre, ctrl_cal_arm, ctrl_arm, ctrl_out_en, ctrl_ready, ctrl_trim_limit,
+         ctrl_trim, ctrl_tap} & {21{rst_n}};
 
     real  scale_ns = 440.0;
     real  latency_ns = 3.0;
@@ -69,7 +85,7 @@ module logic_tb;
         fire = 1'b0;
     end
 
-    // With sampler_race set, the sampler's output changes at the clock edge itself, ahead
+    // With sampler_race set, each sampler's output changes at its clock edge itself, ahead
     // of the controller's gated clock, as a late clock net lets it on transistors.
     bit sampler_race = 1'b0;
 
@@ -77,6 +93,11 @@ module logic_tb;
         if (!enable)           fire_q <= 1'b0;
         else if (sampler_race) fire_q = fire;
         else                   fire_q <= #(CLOCK_CQ) fire;
+
+    always @(negedge gclk or negedge enable)
+        if (!enable)           fire_fall_q <= 1'b0;
+        else if (sampler_race) fire_fall_q = fire;
+        else                   fire_fall_q <= #(CLOCK_CQ) fire;
 
     // bookkeeping
     int failures = 0;
@@ -91,13 +112,54 @@ module logic_tb;
         end
     endtask
 
+    task automatic count_unknown(input logic [20:0] outputs);
+        for (int index = 0; index < 21; index++)
+            if ($isunknown(outputs[index])) reset_unknown_outputs++;
+    endtask
+
+    // what the channel sees through the clamps, whatever the controller holds
     task automatic check_reset_outputs(input string when);
         logic [20:0] outputs;
         outputs = {bias_en, pre, cal_arm, arm, out_en, ready, trim_limit, trim, tap};
-        for (int index = 0; index < 21; index++)
-            if ($isunknown(outputs[index])) reset_unknown_outputs++;
+        count_unknown(outputs);
         check(!$isunknown(outputs), {"known outputs in reset, ", when});
-        check(!bias_en && !cal_arm && !arm && !out_en && !ready && !trim_limit, {"outputs off in reset, ", when});
+        check(outputs == '0, {"outputs low and tap 0 in reset, ", when});
+    endtask
+
+    // the controller's own outputs as the synchroniser releases its reset
+    task automatic check_controller_reset();
+        logic [20:0] outputs;
+        outputs = {ctrl_bias_en, ctrl_pre, ctrl_cal_arm, ctrl_arm, ctrl_out_en, ctrl_ready,
+                   ctrl_trim_limit, ctrl_trim, ctrl_tap};
+        count_unknown(outputs);
+        check(!$isunknown(outputs), "known controller outputs at reset release");
+        check(outputs == '0, "controller outputs low and tap 0 at reset release");
+    endtask
+
+    // the header cuts the controller's rail in power-down, so its outputs are unknown
+    // until ENABLE rises again
+    task automatic collapse_rail();
+        force ctrl_bias_en = 1'bx;
+        force ctrl_pre = 1'bx;
+        force ctrl_cal_arm = 1'bx;
+        force ctrl_arm = 1'bx;
+        force ctrl_out_en = 1'bx;
+        force ctrl_ready = 1'bx;
+        force ctrl_trim_limit = 1'bx;
+        force ctrl_trim = 'x;
+        force ctrl_tap = 'x;
+    endtask
+
+    task automatic restore_rail();
+        release ctrl_bias_en;
+        release ctrl_pre;
+        release ctrl_cal_arm;
+        release ctrl_arm;
+        release ctrl_out_en;
+        release ctrl_ready;
+        release ctrl_trim_limit;
+        release ctrl_trim;
+        release ctrl_tap;
     endtask
 
     function automatic int clamped(input int value);
@@ -118,7 +180,10 @@ module logic_tb;
         k = k_value[4:0];
         #(13.0);
         enable = 1'b1;
+        restore_rail();
         enabled_ns = $realtime;
+        @(posedge rst_n);
+        check_controller_reset();
         fork : wait_ready
             @(posedge ready);
             @(posedge trim_limit);
@@ -128,17 +193,36 @@ module logic_tb;
         ready_ns = $realtime - enabled_ns;
     endtask
 
+    // fire leads the edge that ends the pulse by 40 to 45 ns
+    task automatic check_pulse(input string when);
+        real width;
+        width = fire_fell_at - fire_rose_at;
+        check(width > 39.9 && width < 45.1, $sformatf("OUT pulse %0.2f ns%s", width, when));
+    endtask
+
     task automatic launch_and_check_pulse(input string when);
         @(posedge gclk);
         #(2) launch = 1'b1;
         #(5) launch = 1'b0;
         #(200);
-        check(fire_fell_at - fire_rose_at > 39.0 && fire_fell_at - fire_rose_at < 51.0,
-              $sformatf("OUT pulse %0.1f ns%s", fire_fell_at - fire_rose_at, when));
+        check_pulse(when);
+    endtask
+
+    // a code-0 launch every 0.5 ns across the clock period, so fire comes in both halves
+    task automatic sweep_launch_phase();
+        for (int step = 0; step < 20; step++) begin
+            @(posedge gclk);
+            #(0.25 + 0.5 * step) launch = 1'b1;
+            #(5) launch = 1'b0;
+            #(100);
+            check_pulse($sformatf(", launch %0.2f ns after the rising edge", 0.25 + 0.5 * step));
+        end
     endtask
 
     task automatic power_down();
         enable = 1'b0;
+        #(1);
+        collapse_rail();
         #(1);
         check_reset_outputs("after ENABLE falls");
         #(50);
@@ -176,6 +260,10 @@ module logic_tb;
                 repeat (25) @(posedge gclk);
                 check(!pre, "pre low 20 cycles after wake-up");
             end
+            begin
+                @(posedge cal_arm);
+                check(tap == 6'd50, $sformatf("tap %0d in the search, expected 50", tap));
+            end
         join
         expected = expected_trim(10);
         cycles = ready_ns / 10.0;
@@ -186,6 +274,7 @@ module logic_tb;
 
         // launch one clock after READY, a code-0 crossing and a 4-cycle pulse
         launch_and_check_pulse("");
+        sweep_launch_phase();
 
         // a LAUNCH one cycle after OUT falls is ignored, two cycles after is taken
         code = 6'd32;

@@ -56,8 +56,9 @@ rtap0 tap0_source tap0 1k
 * K for the search script
 vk k_level 0 {k}
 
-* LAUNCH at 20 ns
-vlaunch launch_source 0 pulse(0 {vdd} 20n 200p 200p 20n 1u)
+* LAUNCH at t_launch
+.param t_launch=20n
+vlaunch launch_source 0 pulse(0 {vdd} {t_launch} 200p 200p 20n 1u)
 rlaunch launch_source launch 50
 
 * loads: the pulser's input stage, the neighbour's LAUNCH and the sampler's D input
@@ -70,5 +71,5 @@ xsampler sampled sampled_bar 0 fire_raw vdd vdd 0 sg13g2_dfrbp_1
 * the default reltol one mismatch sample stopped on 'timestep too small' in a bus
 * buffer.
 .option trtol=1 reltol=1e-4
-.param t_stop={out_on ? 30n + 15n*k : 25n + 10n*k}
+.param t_stop={t_launch + (out_on ? 10n + 15n*k : 5n + 10n*k)}
 .tran 1n {t_stop}

@@ -11,6 +11,11 @@ while bit >= 0
   let trial = result + 2^bit
   alterparam trim = $&trial
   reset
+
+  * reset drops every alter, so a forced comparator offset is set again each trial
+  if $?forced_delvto
+    alter @n.xpath.xcomp.xm9.nsg13_lv_pmos[delvto] = $forced_delvto
+  end
   run
   let half = v(vdd)[0]/2
   let window = v(k_level)[0]*10e-9

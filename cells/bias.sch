@@ -90,20 +90,20 @@ C {devices/lab_pin.sym} -280 -30 0 0 {name=l53 lab=pcas}
 C {devices/lab_pin.sym} -280 30 0 0 {name=l54 lab=sm9}
 C {devices/lab_pin.sym} -320 0 0 0 {name=l55 lab=iref}
 C {devices/lab_pin.sym} -280 0 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M10 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M10 l=2u w=1u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l57 lab=sm10}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l58 lab=vss}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l59 lab=iref}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l60 lab=vss}
-T {replica feed} 60 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 100 0 0 {name=M45 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -280 70 0 0 {name=l61 lab=nrep}
+T {precharge sink, 40 ua: the dac line slews five times faster and lands just below its final level} 60 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 100 0 0 {name=M45 l=1u w=8u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -280 70 0 0 {name=l61 lab=boost}
 C {devices/lab_pin.sym} -280 130 0 0 {name=l62 lab=sm10}
 C {devices/lab_pin.sym} -320 100 0 0 {name=l63 lab=iref}
 C {devices/lab_pin.sym} -280 100 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 170 0 0 {name=l65 lab=xrep}
-C {devices/lab_pin.sym} 20 230 0 0 {name=l66 lab=nrep}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l65 lab=pdac}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l66 lab=boost}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l67 lab=pre}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l68 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -169,13 +169,13 @@ C {devices/lab_pin.sym} 920 -570 0 0 {name=l110 lab=vss}
 C {devices/lab_pin.sym} 880 -600 0 0 {name=l111 lab=pre}
 C {devices/lab_pin.sym} 920 -600 0 0 {name=l112 lab=vss}
 T {dac diode} 600 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=M18 l=10u w=0.5u ng=1 m=432 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=M18 l=10u w=0.5u ng=1 m=494 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 70 0 0 {name=l113 lab=vdd}
 C {devices/lab_pin.sym} 620 130 0 0 {name=l114 lab=dd}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l115 lab=pdac}
 C {devices/lab_pin.sym} 620 100 0 0 {name=l116 lab=vdd}
-T {dac unit, 432 of them at 10 ua} 660 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=M19 l=0.3u w=0.5u ng=1 m=432 model=sg13_lv_pmos spiceprefix=X}
+T {dac unit, 494 of them at 10 ua, 20.2 na each} 660 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=M19 l=0.3u w=0.5u ng=1 m=494 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 170 0 0 {name=l117 lab=dd}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l118 lab=pdac}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l119 lab=pcas}
@@ -185,59 +185,6 @@ C {devices/lab_pin.sym} 920 70 0 0 {name=l121 lab=vdd}
 C {devices/lab_pin.sym} 920 130 0 0 {name=l122 lab=pdac}
 C {devices/lab_pin.sym} 880 100 0 0 {name=l123 lab=bias_en}
 C {devices/lab_pin.sym} 920 100 0 0 {name=l124 lab=vdd}
-T {replica loop for precharge} 1200 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=M21 l=10u w=0.5u ng=1 m=54 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 70 0 0 {name=l125 lab=vdd}
-C {devices/lab_pin.sym} 1220 130 0 0 {name=l126 lab=dr}
-C {devices/lab_pin.sym} 1180 100 0 0 {name=l127 lab=pdac}
-C {devices/lab_pin.sym} 1220 100 0 0 {name=l128 lab=vdd}
-T {replica at the diode current density} 1260 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=M22 l=0.3u w=0.5u ng=1 m=54 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 170 0 0 {name=l129 lab=dr}
-C {devices/lab_pin.sym} 1220 230 0 0 {name=l130 lab=xrep}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l131 lab=pcas}
-C {devices/lab_pin.sym} 1220 200 0 0 {name=l132 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=M23 l=0.13u w=5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1520 170 0 0 {name=l133 lab=pdac}
-C {devices/lab_pin.sym} 1520 230 0 0 {name=l134 lab=fd}
-C {devices/lab_pin.sym} 1480 200 0 0 {name=l135 lab=xrep}
-C {devices/lab_pin.sym} 1520 200 0 0 {name=l136 lab=pdac}
-T {follower: well on its source to avoid body effect at slow} 1560 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=M27 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1520 270 0 0 {name=l137 lab=fd}
-C {devices/lab_pin.sym} 1520 330 0 0 {name=l138 lab=fl}
-C {devices/lab_pin.sym} 1480 300 0 0 {name=l139 lab=pre}
-C {devices/lab_pin.sym} 1520 300 0 0 {name=l140 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=M28 l=0.5u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1520 370 0 0 {name=l141 lab=fl}
-C {devices/lab_pin.sym} 1520 430 0 0 {name=l142 lab=vss}
-C {devices/lab_pin.sym} 1480 400 0 0 {name=l143 lab=iref}
-C {devices/lab_pin.sym} 1520 400 0 0 {name=l144 lab=vss}
-T {limits the follower pull-down to about twice its bias} 1560 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 -100 0 0 {name=R3 w=0.5u l=7.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1500 -130 0 0 {name=l145 lab=vdd}
-C {devices/lab_pin.sym} 1500 -70 0 0 {name=l146 lab=sf}
-T {follower bias} 1560 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=M24 l=2u w=8u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -30 0 0 {name=l147 lab=sf}
-C {devices/lab_pin.sym} 1520 30 0 0 {name=l148 lab=fb}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l149 lab=pstr}
-C {devices/lab_pin.sym} 1520 0 0 0 {name=l150 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 100 0 0 {name=M25 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1520 70 0 0 {name=l151 lab=fb}
-C {devices/lab_pin.sym} 1520 130 0 0 {name=l152 lab=pdac}
-C {devices/lab_pin.sym} 1480 100 0 0 {name=l153 lab=preb}
-C {devices/lab_pin.sym} 1520 100 0 0 {name=l154 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=M26 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 70 0 0 {name=l155 lab=xrep}
-C {devices/lab_pin.sym} 1820 130 0 0 {name=l156 lab=vss}
-C {devices/lab_pin.sym} 1780 100 0 0 {name=l157 lab=enb}
-C {devices/lab_pin.sym} 1820 100 0 0 {name=l158 lab=vss}
-T {starts the loop from a low follower gate so that it slews at once} 1860 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 300 0 0 {name=C1 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 270 0 0 {name=l159 lab=xrep}
-C {devices/lab_pin.sym} 1800 330 0 0 {name=l160 lab=vdd}
-T {loop compensation} 1860 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2100 100 0 0 {name=C2 model=cparasitic C=50f spiceprefix=X}
 C {devices/lab_pin.sym} 2100 70 0 0 {name=l161 lab=pdac}
 C {devices/lab_pin.sym} 2100 130 0 0 {name=l162 lab=vss}

@@ -199,3 +199,11 @@ C {sg13g2_pr/cap_cpara.sym} 800 3060 0 0 {name=C3 model=cparasitic C=10f spicepr
 C {devices/lab_pin.sym} 800 3030 2 0 {name=l137 lab=fire}
 C {devices/lab_pin.sym} 800 3090 2 0 {name=l138 lab=vss}
 T {fire route to the sampler} 830 3000 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 3060 0 0 {name=C4 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 3030 0 0 {name=l200 lab=vddhv}
+C {devices/lab_pin.sym} 1100 3090 0 0 {name=l201 lab=drive_bar}
+T {keeps the driver off while vddhv ramps with vdd absent} 1130 3000 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 3060 0 0 {name=C5 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 3030 0 0 {name=l202 lab=out}
+C {devices/lab_pin.sym} 1400 3090 0 0 {name=l203 lab=vss}
+T {holds out against the pulser gate's coupling to vddhv} 1430 3000 0 0 0.2 0.2 {}

@@ -17,14 +17,14 @@ C {devices/iopin.sym} -400 -330 0 0 {name=p10 lab=trim2}
 C {devices/iopin.sym} -400 -300 0 0 {name=p11 lab=trim1}
 C {devices/iopin.sym} -400 -270 0 0 {name=p12 lab=trim0}
 C {devices/iopin.sym} -400 -240 0 0 {name=p13 lab=iout}
-T {always-on units} 0 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=10u w=0.5u ng=1 m=80 model=sg13_lv_pmos spiceprefix=X}
+T {always-on units, centre the trim range} 0 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=10u w=0.5u ng=1 m=97 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l2 lab=a_on}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l3 lab=pdac}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l4 lab=vdd}
-T {unit: sigma(i) 1.7 % at 23 na} 60 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M2 l=0.3u w=0.5u ng=1 m=80 model=sg13_lv_pmos spiceprefix=X}
+T {unit: sigma(i) 1.7 % at 20 na} 60 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M2 l=0.3u w=0.5u ng=1 m=97 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l5 lab=a_on}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l6 lab=iout}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l7 lab=pcas}
@@ -277,7 +277,3 @@ C {devices/lab_pin.sym} 3220 300 0 0 {name=l197 lab=trimb7}
 C {devices/lab_pin.sym} 3220 360 0 0 {name=l198 lab=vss}
 C {devices/lab_pin.sym} 3180 330 0 0 {name=l199 lab=trim7}
 C {devices/lab_pin.sym} 3220 330 0 0 {name=l200 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 250 0 0 {name=C1 model=cparasitic C=200f spiceprefix=X}
-C {devices/lab_pin.sym} 0 220 0 0 {name=l201 lab=pdac}
-C {devices/lab_pin.sym} 0 280 0 0 {name=l202 lab=vss}
-T {gate line across the array} 60 230 0 0 0.2 0.2 {}

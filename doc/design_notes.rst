@@ -33,10 +33,67 @@ self-cascoded with an 8u/1u device on top, and the error is 1.6 %.
 in triode. The string PMOS was widened to 8u and its degeneration cut from
 20 kOhm to 15.6 kOhm.
 
+**Replica loop unstable.** Broken at the follower's gate, the precharge loop
+had 46 dB of gain with poles at 0.12, 4.3 and 30 MHz, and it limit-cycled at
+3.3 MHz during ``pre``. At slow its follower gate sat at 58 mV and the loop was
+railed. The loop, its follower and its compensation were removed. During
+``pre`` a 40 uA sink (32 mirror fingers) is switched onto ``pdac`` beside the
+10 uA diode feed, so the line slews five times faster and lands just below its
+final level, and the DAC diode settles the rest with the line's own time
+constant. A scan of that sink from 0 to 120 uA with ``pre`` kept at 200 ns gave
+the least error 1.1 us after ``bias_en`` at 40 uA: 0.05 % typical, -0.07 % slow
+and 0.03 % fast. ``trim_dac_dc`` reads 0.006, 0.003 and 0.016 % at the end of
+the 140-cycle wake, and at most 0.003 % over 20 mismatch seeds at slow.
+
+**Trim range off centre.** With 80 always-on units of 23.1 nA the search ended
+at trim 13 at fast, K = 20, and at 193 at slow, K = 10. Cutting the always-on
+units to 57 centred the range on the schematic (35 and 216 on the analog path),
+but the step between adjacent codes at trim 10 was then one unit in 67, and the
+drawn array's ``dac_step_max`` read 1.47 to 1.66 % over 20 seeds against
+1.5 %. The unit was made smaller instead (the DAC diode has 494 units at 10 uA,
+20.2 nA each) with 81 units always on, which centred the schematic at 25 and
+232. The drawn cell's wiring (216 fF on ``iout``) then moved the slow, K = 10
+search to 248. With 97 always-on units and the drawn cell, the analog path's
+search ends at 23 (fast, K = 20) and 234 (slow, K = 10), and ``dac_step_max``
+reads at most 1.10 % over 20 seeds at every corner.
+
 **Release step of -1.2 mV with a half-size dummy.** The dummy turns on one
 inverter delay before the reset switch opens, so vss supplies part of its
 charge. A dummy of 0.65 of the switch width leaves -0.04 to +0.33 mV over the
 corners.
+
+Trim DAC layout
+---------------
+
+**Bit wiring on the ramp.** The first routing ran every bit track across every
+row of the unit array at minimum pitch, which put 478 fF on ``iout`` and 340 to
+650 fF on each bit node. The bit nodes of bits switched off settle through a
+weakly-on switch at nA and coupled into ``iout``, so ``trim_dac_dc`` read the
+DAC current 0.17 % off at the end of the wake and a ramp slope 15 % low. The
+bit and ``iout`` tracks now run only as far as their units, lowest in each row,
+with ``iout`` kept apart, which leaves 216 fF on ``iout`` and at most 356 fF on
+a bit node. ``trim_dac_dc`` then reads 0.008 % and a slope 6.8 % below the
+schematic's.
+
+Comparator
+----------
+
+**Latency 2.95 ns at slow.** At 1.08 V and 0 C the folding node sat at 0.12 V,
+so the 2 um sinks ran near triode, lost about a third of the pair current and
+loaded the node with their channel charge. The later stages' tails had under
+0.1 V too. A narrower cascode-bias diode (0.17u/2u) lifts the folding node to
+0.19 V, the pair's bulk on vdd keeps the pair saturated at -10 mV of common
+mode at fast, and a current-mirror output stage replaces the third stage.
+``comparator_cm`` reads 1.97, 2.11 and 1.86 ns at typical, slow and fast.
+
+**Second stage without a tail.** Its current followed the saturated first
+stage, so it drew 31 to 41 uA more while the ramp was held far below the tap.
+The second stage keeps its 10 uA tail.
+
+**Trip point on a gate threshold.** The mirror node's balance level moves with
+the PMOS threshold, which left -0.54 mV of systematic offset at slow and
++0.45 mV at fast. A replica of the pull-up against the sum of both branch
+currents now detects the balance, and the offset stays within 0.08 mV.
 
 Controller
 ----------
@@ -59,23 +116,38 @@ The ``logic`` bench runs one calibration and one launch with a sampler whose
 output changes at the clock edge itself. The previous RTL fails that case (trim
 129 against 151), the current RTL passes it.
 
-**OUT pulse up to 51.7 ns.** The four-cycle pulse is counted from the first
-rising clock edge that samples fire, so its width carries up to one clock period
-of sampling delay. The ``channel_k10`` run at typical measures 43.5 to 51.7 ns
-over its five launches, against the 40 to 50 ns window. Sampling fire on both
-clock edges would cut the spread to half a period. This is not done yet.
+**OUT pulse up to 51.7 ns.** The four-cycle pulse was counted from the first
+rising clock edge that sampled fire, so its width carried up to one clock period
+of sampling delay, and ``channel_k10`` measured 43.5 to 51.7 ns over its
+launches against the 40 to 50 ns window. Fire is now also sampled on the falling
+clock edge, and the pulse ends on the eighth edge of either polarity after the
+first sample that saw fire, which puts fire 40 to 45 ns ahead of the ending
+edge. ``channel_k10`` measured 44.6 to 46.8 ns at typical and 44.6 to 47.7 ns
+at slow before the comparator, shifter and DAC changes of this version.
+
+**Power-down current 2.43 uA at fast.** Leakage of the synthesised controller
+was 1.6 uA of it, and in power-down the controller's reset put tap 50 on the
+bus, which left three tap lines at a collapsed rail on the string decoder's
+always-on inverters. The controller now sits behind a 100u/0.2u PMOS header
+that ENABLE turns on, its 21 outputs pass through AND clamps on vdd that the
+always-on reset synchroniser holds low, and the tap bus resets to 0. ``sleep``
+reads 0.98 uA, with the controller's rail at 17 mV and every boundary net at
+5 uV.
 
 Supplies
 --------
 
 **OUT rises with vddhv while vdd is absent.** Below about 1.1 V of vddhv no
-device of the output stage conducts, and OUT follows about 45 % of vddhv through
-the output pair's subthreshold leakage until the output NMOS turns on. The
-``channel_k10`` bench measures a peak of 12.2 % of vddhv at typical, 15.0 % at slow
-and 9.1 % at fast, against the 10 % row, and a 10 us ramp still gives 0.35 V at
-slow. The pulser's input NMOS draws at most 128 nA at that peak, so it does not
-switch, but the row is missed. A weak pull-down on OUT that draws nothing once
-vddhv is up is the candidate fix. It is not done yet.
+device of the output stage conducts. The pulser's input gate couples OUT to
+vddhv, the driver's gate is left behind at vss, and OUT followed vddhv through
+the coupling and the driver's subthreshold leakage. ``channel_k10`` measured a
+peak of 12.2 % of vddhv at typical, 15.0 % at slow and 9.1 % at fast on its
+100 ns ramp, against the 10 % row, and a 10 us ramp still gave 0.35 V at slow.
+A 50 fF MIM from ``drive_bar`` to vddhv now carries the driver's gate up with
+vddhv, so the driver PMOS stays off, and a 50 fF MIM on OUT lowers the coupling
+ratio. On the shifter and pulser alone OUT reaches 5.5 % typical, 5.9 % slow and
+4.9 % fast on a 100 ns ramp, and 4.0, 4.6 and 3.0 % on a 10 us ramp. The
+shifter's delay grows by 0.13 to 0.15 ns.
 
 **Search ends at trim 0 with vddhv absent.** With vddhv at 0 the shifter's
 ``level_bar`` sits near 0.24 V, the return inverter on vdd holds fire high
@@ -131,3 +203,12 @@ OUT pulse ends, which ``tap_settle_k10`` holds.
 part stopped in a bus buffer at ngspice's default ``reltol``. The path decks run
 at ``reltol=1e-4``, which costs about 40 % more CPU, and the failing sample then
 runs through.
+
+**Timestep too small with the drawn DAC.** With the trim DAC as its merged
+extraction, ``channel_k10`` stopped on 'timestep too small' at fast, 2.8 us into
+the search, at the default ``reltol``, and again at 2.49 us with
+``rshunt=1e12``. The same deck with the schematic DAC ran through, as did
+``channel_k20`` at slow and fast with the extraction. ``channel_k10`` and
+``hv_absent`` now run at ``reltol=5e-4``, and the fast ``channel_k10`` run then
+finished in 1,590 s with four other runs beside it.
+

@@ -45,15 +45,18 @@ Findings
      - ``shifter_tran`` prints ``clamp_out_v`` and ``ihv_clamp_ua``; ``logic``
        covers TRIM_LIMIT at both limits. ``channel_k10`` ramps each supply first and
        calibrates after, and ``hv_absent`` enables the channel without vddhv.
-       OUT reaches 12 to 15 % of vddhv while vddhv ramps alone, which misses the
-       10 % row and stays open.
+       Two 50 fF MIMs in the shifter (``drive_bar`` to vddhv, OUT to vss) keep
+       OUT low while vddhv ramps alone (``powerup_out_hv_first``).
    * - DR-4
      - The trim DAC gate line (9 to 34 pF) slews from the rail through a 10 uA
        diode and is still far from final in the first trial.
      - serious
      - Separate gate lines for the DAC and the string, a 200 ns precharge of the
-       DAC line from a replica, and a 100-cycle wait before the first trial.
-     - ``trim_dac_dc`` prints ``idac_settle_pct``, held within 0.1 %.
+       DAC line by a 40 uA sink beside the diode (the replica loop was removed,
+       RV-4), and the 140-cycle wake before the first trial.
+     - ``trim_dac_dc`` prints ``idac_settle_pct``, held within 0.1 % at every
+       corner (``dac_settle``) and on 20 mismatch seeds at slow
+       (``dac_settle_mismatch``).
    * - DR-5
      - A PMOS pair on an NMOS mirror load sits in triode at the code-0 crossing,
        so the second stage's offset reaches the input.
@@ -66,8 +69,8 @@ Findings
      - Extracted ramp wiring pushes the needed current at slow, K = 10, past the
        top of a 6.9 uA trim range.
      - serious
-     - Range 1.9 to 7.8 uA (N0 = 83 units of 23 nA), with the ramp's estimated
-       wiring in its schematic.
+     - Range 2.0 to 7.1 uA (97 always-on units of 20.2 nA and 255 trim units),
+       with the drawn DAC's extracted wiring and the ramp's estimated wiring.
      - ``channel_k10`` and ``channel_k20`` print ``trim_margin``, held at 10 codes
        or more.
    * - DR-7
@@ -138,8 +141,10 @@ Findings
      - serious
      - The comparator output is gated by the launch latch (``release``) ahead
        of the shifter, so OUT and fire can be high only during a launch.
-     - ``edges_before_ready`` spans READY to the first launch. A row with a
-       forced -8 mV offset is not built yet.
+     - ``edges_before_ready`` spans READY to the first launch. ``offset`` forces
+       -8 mV on the comparator at fast, code 0, and holds OUT low at rest
+       (``offset_out_at_rest``) while the comparator itself is tripped
+       (``offset_comparator_tripped``).
    * - R2-2
      - Power-down leaves out the controller's leakage and its running clock.
      - serious
@@ -204,51 +209,72 @@ finding is listed with its state in this version.
    * - RV-4, RR-1
      - The replica loop on the DAC gate line is unstable.
      - serious
-     - Open. The 140-cycle wake still hides it.
-     - ``trim_dac_dc`` prints ``idac_settle_pct``.
+     - No loop. A 40 uA sink is switched onto the gate line beside the diode
+       feed during ``pre``, so the line lands just below its final level, and
+       the diode settles the rest with the line's own time constant inside the
+       140-cycle wake.
+     - ``dac_settle`` at every corner and ``dac_settle_mismatch`` on 20 seeds at
+       slow, both within 0.1 %.
    * - RV-5, RR-3
      - Power-down current is over 2 uA at fast, 85 C.
      - serious
-     - Open. ``sleep`` reads 2.43 uA.
-     - ``sleep``.
+     - The synthesised controller sits behind a PMOS header switched by ENABLE.
+       Its outputs are clamped low on vdd by the reset synchroniser, now two
+       kit flip-flops on vdd, and the tap bus resets to 0.
+     - ``sleep`` (``powerdown_current``, and each boundary net's voltage) and
+       ``logic`` (clamped outputs with the controller's outputs unknown).
    * - RV-6
      - The trim range sits off centre.
      - serious
-     - Open. The margin rows now run on ``channel_k20`` and on every
-       ``mismatch`` sample as well.
+     - 97 always-on units of 20.2 nA: with the drawn DAC the analog path's
+       search ends at 23 at fast, K = 20, and 234 at slow, K = 10. The unit
+       was made smaller rather than the always-on count cut, because the step
+       at trim 10 must stay under ``dac_step_max``. The margin rows run on
+       ``channel_k10``, ``channel_k20`` and every ``mismatch`` sample.
      - ``trim_margin_k10``, ``trim_margin_k20``, ``trim_margin_mismatch``.
    * - RV-7
      - The comparator's 2.9 ns latency at slow takes most of the code-0 margin.
      - minor
-     - Open, held by the ``comparator_latency`` row against the 2.5 ns budget.
+     - The folding node was lifted out of the sinks' triode region, the pair's
+       bulk moved to vdd and the third stage replaced by a current-mirror
+       output. Latency 1.97, 2.11 and 1.86 ns at typical, slow and fast.
      - ``comparator_cm``.
    * - RV-8
      - INL bows at fast.
      - minor
-     - Open.
+     - The ramp's own current falls only 0.1 % from 150 to 300 mV at fast
+       (DAC output flat, reset-switch leakage 10 to 14 nA), so the bow came
+       mostly from the comparator. With the new comparator and the drawn DAC
+       the analog path reads -0.14, +0.06 and +0.17 LSB at code 32 at fast,
+       typical and slow.
      - ``inl_code32`` at fast.
    * - RV-9
      - The schematic's m-multiplied DAC bits carry a coherent width error.
      - minor
-     - No change. The schematic's DAC mismatch is pessimistic until the array
-       is drawn.
-     - ``mismatch``.
+     - The drawn array has every unit as its own device, and
+       ``signoff/trim_dac.toml`` simulates it unmerged. The channel benches run
+       Magic's merged extraction, whose bits again carry a coherent error.
+     - ``dac_step_max`` on the unmerged extraction; ``mismatch`` on the merged
+       one.
    * - RV-10
      - OUT pulses span 41.8 to 51.7 ns.
      - minor
-     - Every pulse is now checked. The window is one clock period wide because
-       the pulse is counted from the sampled fire, so the 50 ns limit is missed.
-     - ``pulse_width_min_k10``, ``pulse_width_max_k10``.
+     - fire is sampled on both clock edges and the pulse ends on the eighth
+       edge of either polarity after the first sample, a window of 40 to 45 ns
+       from fire to the ending edge.
+     - ``pulse_width_min_k10``, ``pulse_width_max_k10`` over six launches, and
+       ``logic``'s launch every 0.5 ns across the clock period.
    * - RV-11
      - The code-0 pedestal at fast is about three offset sigmas.
      - minor
-     - Open. The forced-offset row is not built yet.
-     - None yet.
+     - The forced-offset bench runs at fast.
+     - ``offset_out_at_rest``, ``offset_comparator_tripped``.
    * - RR-4
      - The drawn DAC's first row could not fail.
      - serious
      - The analog configuration's row is the largest DAC step under mismatch.
-     - The drawn array is not built yet.
+     - ``signoff/trim_dac.toml``: ``dac_step_max`` over 20 seeds on the
+       unmerged extraction, at most 1.10 %.
    * - RR-5
      - CI cannot fit while every bench wakes the whole channel.
      - serious

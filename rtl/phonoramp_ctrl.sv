@@ -1,7 +1,8 @@
 module phonoramp_ctrl (
     input  logic       clk,
-    input  logic       enable,
+    input  logic       rst_n,
     input  logic       fire_q,
+    input  logic       fire_fall_q,
     input  logic [4:0] k,
     input  logic [5:0] code,
     output logic       bias_en,
@@ -24,16 +25,6 @@ module phonoramp_ctrl (
     localparam logic [5:0] CAL_CODE = 6'd50;
 
     typedef enum logic [2:0] {WAKE, SETTLE, RAMP, HOLD, DONE, LIMIT} state_t;
-
-    // reset synchroniser: asserted at once, released on the clock
-    logic [1:0] sync;
-    logic       rst_n;
-
-    always_ff @(posedge clk or negedge enable)
-        if (!enable) sync <= 2'b00;
-        else         sync <= {sync[0], 1'b1};
-
-    assign rst_n = sync[1];
 
     // fire re-timed on the falling edge, so no decision reads the sampler at the edge that changes it
     logic fire_r;
@@ -110,7 +101,8 @@ module phonoramp_ctrl (
         end
 
     assign trim       = result;
-    assign tap        = (state == HOLD || state == DONE) ? code : CAL_CODE;
+    // tap 0 until the wake starts, the value that the boundary clamps hold in power-down
+    assign tap        = (state == HOLD || state == DONE) ? code : bias_en ? CAL_CODE : 6'd0;
     assign ready      = state == DONE;
     assign trim_limit = state == LIMIT;
     assign out_en     = ready;
@@ -120,28 +112,40 @@ module phonoramp_ctrl (
 
     launch_t    launch;
     logic [2:0] pulse_count;
+    logic       falling_first;
+    logic       arm_held;
+    logic       cut_request;
+    logic       cut;
 
+    // Fire is sampled on both clock edges, and the pulse ends on the eighth edge after the
+    // first sample that saw it, which puts fire 40 to 45 ns ahead of the ending edge.
+    // fire_fall_q and fire_r change on the falling edge and are read here on the rising one.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            launch      <= OFF;
-            pulse_count <= '0;
-            arm         <= 1'b0;
+            launch        <= OFF;
+            pulse_count   <= '0;
+            falling_first <= 1'b0;
+            arm_held      <= 1'b0;
+            cut_request   <= 1'b0;
         end else begin
             case (launch)
                 OFF:
                     if (ready) begin
-                        launch <= ARMED;
-                        arm    <= 1'b1;
+                        launch   <= ARMED;
+                        arm_held <= 1'b1;
                     end
                 ARMED:
-                    if (fire_r) begin
-                        launch      <= PULSE;
-                        pulse_count <= 3'd1;
+                    if (fire_fall_q) begin
+                        launch        <= PULSE;
+                        pulse_count   <= 3'd1;
+                        falling_first <= !fire_r;
                     end
                 PULSE: begin
                     pulse_count <= pulse_count + 3'd1;
-                    if (pulse_count == 3'(PULSE_CYCLES - 1)) begin
-                        arm         <= 1'b0;
+                    if (falling_first && pulse_count == 3'(PULSE_CYCLES - 1)) cut_request <= 1'b1;
+                    if (pulse_count == 3'(PULSE_CYCLES - 1) + 3'(falling_first)) begin
+                        arm_held    <= 1'b0;
+                        cut_request <= 1'b0;
                         launch      <= REARM;
                         pulse_count <= '0;
                     end
@@ -149,11 +153,19 @@ module phonoramp_ctrl (
                 REARM: begin
                     pulse_count <= pulse_count + 3'd1;
                     if (pulse_count == 3'(REARM_CYCLES - 1)) begin
-                        arm    <= 1'b1;
-                        launch <= ARMED;
+                        arm_held <= 1'b1;
+                        launch   <= ARMED;
                     end
                 end
             endcase
         end
+
+    // A pulse first seen on a falling edge ends on a falling edge. cut and arm_held change on
+    // opposite edges, so arm cannot glitch the launch flip-flop's reset.
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) cut <= 1'b0;
+        else        cut <= cut_request;
+
+    assign arm = arm_held && !cut;
 
 endmodule

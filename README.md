@@ -57,8 +57,10 @@ The whole CI run took 2,817 s. `active` starts once the channel runs have finish
 ## Set-up
 
 ```
-make channel    # builds the cells, the controller library and the synthesised controller, and runs channel_k10 at typical
+make channel    # builds the cells, the controller library, the synthesised controller and the drawn trim DAC, and runs channel_k10 at typical
 make test       # unit tests, the controller bench and signoff run on every configuration in signoff/
 ```
 
-The project needs `signoff`, the sign-off command installed on the machine, together with xschem, ngspice with XSPICE, Verilator, Icarus Verilog, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. `.ci/run` installs the remaining packages, calls `make test` and prints `signoff/pending`.
+`make crossings` (outside CI) runs the block benches at the corners that cross the sign-off set and the channel with IREF at 8 and 12 uA and with `xtrtol=7`, and writes `doc/crossings.rst`.
+
+The project needs `signoff`, the sign-off command installed on the machine, together with xschem, ngspice with XSPICE, Verilator, Icarus Verilog, Yosys, Magic, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. `.ci/run` installs the remaining packages, calls `make test` and prints `signoff/pending`.
