@@ -181,12 +181,13 @@ Noise
 -----
 
 **Jitter at code 63 three times its stretch limit.** The ``jitter`` bench
-estimates 138 ps rms at typical (123 ps slow, 165 ps fast) from .noise, against
-50 ps and against the plan's 57 ps. The ramp and tap-filter kT/C agree with the
-plan (47 and 63 uV). The comparator's input noise over the bandwidth of its
-first two stages is 239 uV, four times its share, the trim DAC's current noise
-integrated over the ramp is 204 uV, and the string source seen through the tap
-resistance is 142 uV. The comparator alone is 81 to 119 ps. A quieter
+estimated 138 ps rms at typical (123 ps slow, 165 ps fast) from .noise with the
+first comparator, against 50 ps and against the plan's 57 ps. The ramp and
+tap-filter kT/C agree with the plan (47 and 63 uV). The comparator's input
+noise over the bandwidth of its first two stages was 239 uV, four times its
+share, the trim DAC's current noise integrated over the ramp is 204 uV, and the
+string source seen through the tap resistance is 142 uV. The faster comparator
+brought its term to 222 uV, and the CI run reads 135, 121 and 160 ps. A quieter
 comparator needs a narrower first stage or a larger pair current, and the DAC
 and string sources need heavier degeneration. The row is a stretch goal, and
 none of this is done yet.

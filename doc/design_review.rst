@@ -113,7 +113,7 @@ Findings
        are counted.
      - minor
      - The sources are degenerated and the stretch row is printed either way.
-     - ``jitter`` prints a .noise estimate of 123 to 165 ps over the corners,
+     - ``jitter`` prints a .noise estimate of 121 to 160 ps over the corners,
        which misses the stretch limit (see the design notes).
    * - DR-13
      - The bench reference current keeps flowing in power-down.
@@ -196,7 +196,8 @@ finding is listed with its state in this version.
        the channel with its controller. ``channel_k10`` carries the supply order
        and the LAUNCH cases ahead of its five codes, so one wake serves all
        three, and ``active`` launches once. ``xtrtol=7`` is not used, because it moves the
-       crossings by 0.4 ns.
+       crossings by 0.4 ns. ``active`` still cannot finish inside its limit
+       (see ``signoff/pending``).
      - README bench times.
    * - RV-3, RR-2
      - The search read the sampler on the edge at which it changes.
@@ -204,8 +205,12 @@ finding is listed with its state in this version.
      - fire is re-timed on the falling edge of the ungated clock, and the search
        and the pulse counter read that flop.
      - ``logic`` runs a calibration and a launch with a sampler that changes at
-       the clock edge. The co-simulated channel ends on trim 149 at typical, K =
-       10, as the analog-path search does.
+       the clock edge. ``make crossings`` runs ``channel_k10`` with
+       ``xtrtol=7``: it ends on trim 185 at typical and 233 at slow, against
+       the README's figures at trtol 1. Its fast run stopped on 'timestep too
+       small' before ``channel_k10`` took ``reltol=5e-4``. ``active`` cannot
+       finish in CI, so the synthesised controller's trim code is not shown
+       there.
    * - RV-4, RR-1
      - The replica loop on the DAC gate line is unstable.
      - serious

@@ -10,30 +10,40 @@ CLK, ENABLE, K, CODE, LAUNCH -> phonoramp_ctrl (SystemVerilog) -> trim, tap, lau
 
 ## Results
 
-All figures are from the schematic. They come from one whole CI run of `.ci/run` on a clean clone on this machine (8 cores, 47 minutes of wall time), in which `signoff run signoff/phonoramp.toml` ran every bench at every corner with the controller co-simulated through d_cosim and Verilator. The corners are typical (tt, 1.2 V, 27 C, vddhv 3.3 V), slow (ss, 1.08 V, 0 C, 3.0 V, passives wcs) and fast (ff, 1.32 V, 85 C, 3.6 V, passives bcs).
+The figures below come from one whole CI run of `.ci/run` on a clean clone on this machine (8 cores, 61.4 minutes of wall time), in which `signoff run signoff/phonoramp.toml` ran every bench at every corner with the controller co-simulated through d_cosim and Verilator. Every cell is simulated from its schematic except the trim DAC, which the channel benches simulate as its drawn layout's extraction with each bit's units merged by Magic (`build/layout/trim_dac_merged.spice`); `signoff/trim_dac.toml` simulates the unmerged extraction. The corners are typical (tt, 1.2 V, 27 C, vddhv 3.3 V), slow (ss, 1.08 V, 0 C, 3.0 V, passives wcs) and fast (ff, 1.32 V, 85 C, 3.6 V, passives bcs).
 
 | figure | bench | typical | slow | fast | limit |
 |---|---|---|---|---|---|
 | calibration time, K = 10 | channel_k10 | 3.03 us | 3.03 us | 3.03 us | 5 us |
 | calibration time, K = 20 | channel_k20 | 3.83 us | 3.83 us | 3.83 us | 5 us |
-| code-50 delay error, K = 10 | channel_k10 | +0.26 % | +0.06 % | +0.45 % | ±2 % |
-| code-50 delay error, K = 20 | channel_k20 | +0.35 % | +0.13 % | +0.25 % | ±2 % |
-| final trim code, K = 10 | channel_k10 | 149 | 193 | 109 | 10 or more from 0 and 255 |
-| final trim code, K = 20 | channel_k20 | 32 | 53 | 13 | 10 or more from 0 and 255 |
-| code-0 delay | channel_k10 | 6.42 ns | 7.26 ns | 6.01 ns | 8 ns |
-| INL at code 1 | channel_k10 | -0.020 LSB | -0.011 LSB | -0.025 LSB | ±0.5 LSB |
-| INL at code 32 | channel_k10 | -0.022 LSB | +0.117 LSB | -0.265 LSB | ±0.5 LSB |
-| OUT swing, every launch | channel_k10 | 101.8 % | 102.0 % | 101.5 % | 90 % of vddhv |
-| OUT pulse width, six launches | channel_k10 | 44.5 to 50.7 ns | 44.4 to 51.7 ns | 44.6 to 50.8 ns | 40 to 50 ns, missed |
-| OUT while vddhv ramps with vdd absent | channel_k10 | 12.2 % | 15.0 % | 9.1 % | 10 % of vddhv, missed |
-| smallest step over 64 codes | sweep, 8 parts | 0.98 LSB | | | 0 LSB or more |
-| sigma of delay(32) - delay(0), 20 samples | mismatch | 0.45 ns | | | 1.0 ns |
+| code-50 delay error, K = 10 | channel_k10 | +0.15 % | +0.24 % | +0.27 % | ±2 % |
+| code-50 delay error, K = 20 | channel_k20 | +0.38 % | +0.51 % | +0.37 % | ±2 % |
+| final trim code, K = 10 | channel_k10 | 186 | 234 | 140 | 10 or more from 0 and 255 |
+| final trim code, K = 20 | channel_k20 | 46 | 70 | 23 | 10 or more from 0 and 255 |
+| code-0 delay | channel_k10 | 5.86 ns | 6.64 ns | 5.36 ns | 8 ns |
+| INL at code 1 | channel_k10 | -0.002 LSB | +0.044 LSB | -0.013 LSB | ±0.5 LSB |
+| INL at code 32 | channel_k10 | +0.058 LSB | +0.162 LSB | -0.153 LSB | ±0.5 LSB |
+| OUT swing, every launch | channel_k10 | 101.0 % | 101.0 % | 100.9 % | 90 % of vddhv |
+| OUT pulse width, six launches | channel_k10 | 45.4 to 47.1 ns | 45.5 to 47.8 ns | 44.6 to 46.6 ns | 40 to 50 ns |
+| OUT while vddhv ramps with vdd absent | channel_k10 | 5.5 % | 6.4 % | 4.5 % | 10 % of vddhv |
+| smallest step over 64 codes | sweep, 8 parts at typical | 0.99 LSB | | | 0 LSB or more |
+| sigma of delay(32) - delay(0), 20 samples | mismatch, typical | 0.48 ns | | | 1.0 ns |
+| trim margin over 20 mismatch samples | mismatch, typical | 55 codes or more | | | 10 codes |
 | trim code with vddhv absent at ENABLE | hv_absent | 0, TRIM_LIMIT high, READY low | same | same | a limit, READY low |
-| power-down current | sleep | | | 2.43 uA | 2 uA, missed |
-| comparator latency at code 0 | comparator_cm | 2.67 ns | 2.95 ns | 2.61 ns | 2.5 ns budget, missed |
-| rms jitter at code 63, .noise estimate | jitter | 138 ps | 123 ps | 165 ps | 50 ps, stretch, missed |
+| OUT at rest, code 0, comparator offset forced to -8 mV | offset | | | 0.000002 % | 10 % of vddhv |
+| power-down current | sleep | | | 0.99 uA | 2 uA |
+| DAC current at the end of the wake | trim_dac_dc | +0.009 % | 0.000 % | +0.036 % | ±0.1 % |
+| comparator latency at code 0 | comparator_cm | 1.97 ns | 2.11 ns | 1.86 ns | 2.5 ns budget |
+| rms jitter at code 63, .noise estimate | jitter | 135 ps | 121 ps | 160 ps | 50 ps, stretch, missed |
+| largest DAC step, trim 10 to 245, 20 seeds | dac_steps (unmerged extraction) | 1.08 % | 1.10 % (slow and fast together) | | 1.5 % |
 
-The `active` bench, with the controller as its synthesised netlist of kit cells at transistor level, is stopped at its 30-minute limit in CI. Run outside CI by ngspice on the deck that `signoff sim` wrote for it, it took 6,697 s and gave 0.256 mA at typical (limit 0.35 mA), with trim 149 and a code-0 delay of 6.41 ns, as the co-simulated channel gives. The analog-path benches (`mismatch`, `sweep`) search the trim code in the deck by the controller's rule and also reach trim 149 at typical. Every open item is in `signoff/pending`.
+`dac_settle_mismatch` holds the DAC current within 0.0013 % on all 20 seeds at slow. The `active` bench, with the controller as its synthesised netlist of kit cells at transistor level, is stopped at its 30-minute limit in CI; the attempts to make it fit are listed in `signoff/pending`. The corner crossings of `make crossings` are in `doc/crossings.rst`. Every open item is in `signoff/pending`.
+
+### Drawn trim DAC
+
+The trim DAC is drawn by `layout/trim_dac.tcl` in Magic: 352 units (97 always on, bits of 1 to 128) placed common-centroid in 8 rows of 44 with a ring of dummy units, and the steering switches and bit inverters in a row below. It is 17,970 um². `signoff run signoff/trim_dac.toml` ends SIGNOFF PASS in the same CI run: DRC clean, LVS matched, and the row above on the unmerged extraction.
+
+![trim DAC layout](doc/trim_dac_layout.png)
 
 ### Bench times
 
@@ -41,18 +51,20 @@ Seconds of wall time for each ngspice run in the same CI run, eight runs side by
 
 | bench | runs | longest run | all runs |
 |---|---|---|---|
-| channel_k10 | 3 corners | 942 s | 2,696 s |
-| channel_k20 | 3 corners | 1,179 s | 3,342 s |
-| hv_absent | 3 corners | 495 s | 1,399 s |
+| channel_k10 | 3 corners | 2,121 s | 6,157 s |
+| channel_k20 | 3 corners | 2,098 s | 6,114 s |
+| hv_absent | 3 corners | 873 s | 2,534 s |
 | active | typical | stopped at 1,800 s | 1,800 s |
-| mismatch | 20 samples at typical | 136 s | 2,528 s |
-| sweep | 8 parts at typical | 284 s | 2,046 s |
-| sleep | fast | 273 s | 273 s |
-| jitter | 3 corners | 150 s | 356 s |
-| comparator_cm | 3 corners | 52 s | 143 s |
-| trim_dac_dc | 3 corners | 61 s | 158 s |
+| mismatch | 20 samples at typical | 187 s | 3,072 s |
+| sweep | 8 parts at typical | 304 s | 2,222 s |
+| sleep | fast | 432 s | 432 s |
+| jitter | 3 corners | 275 s | 796 s |
+| offset | fast | 115 s | 115 s |
+| trim_dac_dc | 3 corners and 20 samples at slow | 69 s | 1,152 s |
+| comparator_cm | 3 corners | 43 s | 128 s |
+| dac_steps | 20 samples at 3 corners | 19 s | 846 s |
 
-The whole CI run took 2,817 s. `active` starts once the channel runs have finished, about 17 minutes in, and its 30-minute limit sets the end of the run.
+The whole CI run took 61.4 minutes, over the 60-minute limit. The channel runs are about 75 % slower than in the previous version (the drawn DAC's extraction, the controller's clamps, header and second sampler, and `reltol=5e-4` on `channel_k10`) and reach 35 minutes against their 40-minute limit, and `active` starts 25 minutes in and runs to its limit. Both are listed in `signoff/pending`.
 
 ## Set-up
 
