@@ -61,10 +61,11 @@ vk k_level 0 {k}
 vlaunch launch_source 0 pulse(0 {vdd} {t_launch} 200p 200p 20n 1u)
 rlaunch launch_source launch 50
 
-* loads: the pulser's input stage, the neighbour's LAUNCH and the sampler's D input
+* loads: the pulser's input stage, the neighbour's LAUNCH and both samplers' D inputs
 xload out vddhv 0 pulser_input
 xneighbour neighbour fire vdd 0 sg13g2_buf_1
 xsampler sampled sampled_bar 0 fire_raw vdd vdd 0 sg13g2_dfrbp_1
+xsampler_fall sampled_fall sampled_fall_bar 0 fire_raw vdd vdd 0 sg13g2_dfrbp_1
 
 * Crossings came out 0.4 ns early at the default trtol of 7 with 1 ns steps. The
 * whole channel runs at trtol 1, which XSPICE sets, so the path does the same. At

@@ -5,30 +5,24 @@ out=build/crossings
 mkdir -p $out
 
 run() {
-    name=$1
-    shift
-    signoff sim crossings/crossings.toml "$@" --samples 0 -j 1 --out $out/$name >$out/$name.log 2>&1
-    echo "signoff sim crossings/crossings.toml $* --samples 0" >$out/$name.cmd
-}
-
-xtrtol_run() {
-    name=$1
-    shift
-    signoff sim crossings/xtrtol.toml "$@" --samples 0 -j 1 --out $out/$name >$out/$name.log 2>&1
-    echo "signoff sim crossings/xtrtol.toml $* --samples 0" >$out/$name.cmd
+    config=$1
+    name=$2
+    shift 2
+    signoff sim crossings/$config.toml "$@" --samples 0 -j 1 --out $out/$name >$out/$name.log 2>&1
+    echo "signoff sim crossings/$config.toml $* --samples 0" >$out/$name.cmd
 }
 
 for bench in comparator_cm trim_dac_dc string_taps shifter_tran; do
     for corner in slow fast_hot_low_supply ss_passives_bcs ff_passives_wcs; do
-        run ${bench}_$corner $bench --corner $corner &
+        run crossings ${bench}_$corner $bench --corner $corner &
     done
     wait
 done
 
-run channel_k10_iref8 channel_k10 --corner typical --at iref_dc=8u &
-run channel_k10_iref12 channel_k10 --corner typical --at iref_dc=12u &
+run crossings channel_k10_iref8 channel_k10 --corner typical --at iref_dc=8u &
+run crossings channel_k10_iref12 channel_k10 --corner typical --at iref_dc=12u &
 for corner in typical slow fast; do
-    xtrtol_run channel_k10_xtrtol7_$corner channel_k10 --corner $corner &
+    run xtrtol channel_k10_xtrtol7_$corner channel_k10 --corner $corner &
 done
 wait
 

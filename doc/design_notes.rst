@@ -40,7 +40,8 @@ railed. The loop, its follower and its compensation were removed. During
 ``pre`` a 40 uA sink (32 mirror fingers) is switched onto ``pdac`` beside the
 10 uA diode feed, so the line slews five times faster and lands just below its
 final level, and the DAC diode settles the rest with the line's own time
-constant. A scan of that sink from 0 to 120 uA with ``pre`` kept at 200 ns gave
+constant. A scan of that sink from 0 to 120 uA with ``pre`` kept at 200 ns, in
+a deck of the bias cell and DAC run by ngspice outside signoff, gave
 the least error 1.1 us after ``bias_en`` at 40 uA: 0.05 % typical, -0.07 % slow
 and 0.03 % fast. ``trim_dac_dc`` reads 0.006, 0.003 and 0.016 % at the end of
 the 140-cycle wake, and at most 0.003 % over 20 mismatch seeds at slow.
@@ -53,8 +54,8 @@ drawn array's ``dac_step_max`` read 1.47 to 1.66 % over 20 seeds against
 1.5 %. The unit was made smaller instead (the DAC diode has 494 units at 10 uA,
 20.2 nA each) with 81 units always on, which centred the schematic at 25 and
 232. The drawn cell's wiring (216 fF on ``iout``) then moved the slow, K = 10
-search to 248. With 97 always-on units and the drawn cell, the analog path's
-search ends at 23 (fast, K = 20) and 234 (slow, K = 10), and ``dac_step_max``
+search to 248. With 97 always-on units and the drawn cell (merged extraction),
+the analog path's search (``signoff sim`` of the search alone) ends at 23 (fast, K = 20) and 234 (slow, K = 10), and ``dac_step_max``
 reads at most 1.10 % over 20 seeds at every corner.
 
 **Release step of -1.2 mV with a half-size dummy.** The dummy turns on one
@@ -145,7 +146,8 @@ peak of 12.2 % of vddhv at typical, 15.0 % at slow and 9.1 % at fast on its
 100 ns ramp, against the 10 % row, and a 10 us ramp still gave 0.35 V at slow.
 A 50 fF MIM from ``drive_bar`` to vddhv now carries the driver's gate up with
 vddhv, so the driver PMOS stays off, and a 50 fF MIM on OUT lowers the coupling
-ratio. On the shifter and pulser alone OUT reaches 5.5 % typical, 5.9 % slow and
+ratio. In a deck of the shifter and pulser alone, run by ngspice outside
+signoff on the schematics, OUT reaches 5.5 % typical, 5.9 % slow and
 4.9 % fast on a 100 ns ramp, and 4.0, 4.6 and 3.0 % on a 10 us ramp. The
 shifter's delay grows by 0.13 to 0.15 ns.
 
