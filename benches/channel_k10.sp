@@ -80,7 +80,10 @@ rlaunch launch_source launch 50
 .save v(launch) v(out) v(fire) v(ready) v(trim_limit) v(xchan.xpath.launch_q) v(xchan.xpath.arm) v(xchan.tap0_c)
 + v(xchan.trim7_c) v(xchan.trim6_c) v(xchan.trim5_c) v(xchan.trim4_c)
 + v(xchan.trim3_c) v(xchan.trim2_c) v(xchan.trim1_c) v(xchan.trim0_c)
-.tran 1n {t_end}
+* time step at most 0.2 ns: with the whole run at XSPICE's own trtol (set xtrtol=7 in
+* signoff/phonoramp.toml), a 0.53 ns step across the comparator's edge let Newton settle a
+* sampler flip-flop's master latch in its other state with D steady (design notes)
+.tran 1n {t_end} 0 0.2n
 
 * OUT through the supply order
 * OUT sits near 45 % of vddhv until vddhv passes about 1.1 V, because no device conducts
@@ -178,7 +181,8 @@ rlaunch launch_source launch 50
 .meas tran out_swing_pct param='min(min(min(high_short, high_relaunch), min(high1, high32)), min(high50, high63))/vddhv*100'
 .meas tran pulse_width_min_ns param='min(min(min(short_launch_width_ns, relaunch_width_ns), min(fall1 - out1, fall32 - out32)*1e9), min(fall50 - out50, fall63 - out63)*1e9)'
 .meas tran pulse_width_max_ns param='max(max(max(short_launch_width_ns, relaunch_width_ns), max(fall1 - out1, fall32 - out32)*1e9), max(fall50 - out50, fall63 - out63)*1e9)'
-* With the drawn trim DAC's extraction this run stopped on 'timestep too small' at fast
-* (2.8 us) at the default reltol; 5e-4 runs through.
+* With the drawn trim DAC's extraction this run stopped on 'timestep too small' at fast,
+* 2.5 to 3.0 us into the search, at the default reltol, with trtol 1 and with xtrtol=7
+* alike (design notes); 5e-4 runs through.
 .option reltol=5e-4
 .end

@@ -15,8 +15,9 @@ slow and cold (``slow``), fast and hot with a 1.08 V core and a 3.0 V output
 supply (``fast_hot_low_supply``), and the transistors at one end with the
 passives at the other (``ss_passives_bcs``, ``ff_passives_wcs``). The channel
 at K = 10 was run at typical with IREF at 8 and 12 uA, and at every corner with
-XSPICE's time-step control at ``xtrtol=7`` in place of the trtol of 1 that the
-sign-off runs use, to show that the search ends on the same trim code. Every figure is from the
+``-D xtrtol=1``, the trtol of 1 that XSPICE's bridges would set, in place of the
+``xtrtol=7`` and 0.2 ns step cap of the sign-off runs, to show that the search
+ends on the same trim code and that the delays agree. Every figure is from the
 schematics, with the trim DAC as its drawn cell's merged extraction, and each
 run is named by its ``signoff sim`` command. A row that is missed is listed as
 the tool printed it. Sampled rows are left out (``--samples 0``) except in the

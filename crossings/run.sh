@@ -22,7 +22,7 @@ done
 run crossings channel_k10_iref8 channel_k10 --corner typical --at iref_dc=8u &
 run crossings channel_k10_iref12 channel_k10 --corner typical --at iref_dc=12u &
 for corner in typical slow fast; do
-    run xtrtol channel_k10_xtrtol7_$corner channel_k10 --corner $corner &
+    run crossings channel_k10_trtol1_$corner channel_k10 --corner $corner -D xtrtol=1 &
 done
 wait
 

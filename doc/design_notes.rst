@@ -163,9 +163,37 @@ Simulation
 **Crossings early at the default trtol.** On the analog path, the code-50
 crossing came 0.4 ns early with 1 ns steps at ngspice's default ``trtol`` of 7,
 against runs with 0.1 ns steps. With ``trtol=1`` it agrees with the fine-step
-run within 0.02 ns. The whole channel already runs at ``trtol=1``, which XSPICE
-sets for its bridges, so the path decks set it too. Note that ``xtrtol=7`` on
-the channel would bring the same error back.
+run within 0.02 ns, so the path decks set it. The channel decks, whose XSPICE
+bridges would lower ``trtol`` to 1 for the whole circuit, now keep 7
+(``set xtrtol=7``) with the step capped at 0.2 ns; see the next two entries for
+what that costs in accuracy.
+
+**A sampler flip-flop flipped with its input steady.** In a ``channel_k10``
+run at typical with ``xtrtol=7`` and no step cap (the deck of ``make
+crossings`` rerun by ngspice outside signoff, with the rise-edge sampler's
+nodes saved), the rise-edge sampler's output rose at 5284.2 ns, 4 ns after
+its clock edge and 0.8 ns before fire_raw rose. In one 0.53 ns step across the
+comparator's edge the master latch's storage node fell from 1.2 to 0.12 V with
+D low and both transmission gates off: at a step far longer than the latch's
+regeneration time the discretised latch has two solutions, and Newton settled
+in the other. The re-timed fire was then high one period early, the code-50
+pulse ended one period early (37.4 ns against the 40 ns row), and the search
+of the same run ended on trim 185. The same deck with the step capped at
+0.2 ns gave 42.2 ns and trim 186, the code of the ``trtol=1`` runs. Every
+channel deck now caps the step at 0.2 ns.
+
+**Channel runs too slow for CI.** At ``trtol=1`` and ``reltol=5e-4`` the
+channel took 2,040 to 2,121 s per run against its 40-minute limit, and the
+whole CI 61.4 minutes. On the first 2.4 us of ``channel_k10`` at typical
+(ngspice outside signoff, one thread), ``xtrtol=7`` with the 0.2 ns cap took
+58,000 Newton iterations (41,000 without the cap) where the CI setting took
+87,000. In
+``signoff sim`` runs of this version, with eight runs side by side, the
+channel runs took 1,219 to 1,576 s, and every search ended on the trim code of
+the CI runs at ``trtol=1`` (186, 234 at K = 10; 46, 70, 23 at K = 20). The
+delays came 0.01 to 0.17 ns shorter (code 0 at K = 20 and fast: 7.92 against
+8.09 ns), which moved ``inl1_lsb`` at typical from -0.002 to -0.047 LSB;
+``make crossings`` keeps the ``trtol=1`` runs for comparison.
 
 **Sine clock.** A sine source squared by a kit buffer avoids the pulse source's
 breakpoints, but the channel run stopped on 'timestep too small' 110 ns after
@@ -211,7 +239,13 @@ runs through.
 extraction, ``channel_k10`` stopped on 'timestep too small' at fast, 2.8 us into
 the search, at the default ``reltol``, and again at 2.49 us with
 ``rshunt=1e12``. The same deck with the schematic DAC ran through, as did
-``channel_k20`` at slow and fast with the extraction. ``channel_k10`` and
-``hv_absent`` now run at ``reltol=5e-4``, and the fast ``channel_k10`` run then
-finished in 1,590 s with four other runs beside it.
-
+``channel_k20`` at slow and fast with the extraction. With ``xtrtol=7`` and the
+0.2 ns cap it stopped at 2.968 us, in the first trial, with no node named. In
+decks run by ngspice outside signoff to 3.0 or 3.3 us, dropping the
+extraction's three zero-valued capacitors still stopped at 2.968 us, while
+dropping every capacitor, or only those on ``iout``, or only those on ``pdac``
+and ``pcas``, or only those on the bit and steering lines, ran past it, and so
+did the unchanged deck stopped at 2.9683 us. The failure is not one coupling
+and its cause is not found. ``channel_k10`` and ``hv_absent`` run at
+``reltol=5e-4``; at fast with ``xtrtol=7`` and the cap that run ends on trim 140
+with every delay within 0.03 ns of the ``trtol=1`` CI run.

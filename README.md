@@ -73,6 +73,6 @@ make channel    # builds the cells, the controller library, the synthesised cont
 make test       # unit tests, the controller bench and signoff run on every configuration in signoff/
 ```
 
-`make crossings` (outside CI) runs the block benches at the corners that cross the sign-off set and the channel with IREF at 8 and 12 uA and with `xtrtol=7`, and writes `doc/crossings.rst`.
+`make crossings` (outside CI) runs the block benches at the corners that cross the sign-off set, and the channel with IREF at 8 and 12 uA and at every corner at trtol 1 (`-D xtrtol=1`), and writes `doc/crossings.rst`.
 
 The project needs `signoff`, the sign-off command installed on the machine, together with xschem, ngspice with XSPICE, Verilator, Icarus Verilog, Yosys, Magic, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. `.ci/run` installs the remaining packages, calls `make test` and prints `signoff/pending`.
