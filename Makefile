@@ -36,8 +36,12 @@ build/synth/phonoramp_ctrl.v: $(RTL) flow/synth.tcl
 	@mkdir -p build/synth
 	TMPDIR=/tmp TERM=xterm yosys -q -l build/synth/yosys.log -c flow/synth.tcl
 
-build/synth/phonoramp_ctrl.spice: build/synth/phonoramp_ctrl.v flow/netlist_spice.py netlist/ctrl_cosim.spice
-	$(PYTHON) flow/netlist_spice.py $< --kit $(KIT_CELLS) --like netlist/ctrl_cosim.spice -o $@
+# estimated wiring: about 10 um of Metal2 for each cell pin on a net at about 0.15 fF/um, so the
+# clock net, on every flip-flop, carries the most; an estimate, not an extraction
+WIRE_FF_PER_PIN := 1.5
+
+build/synth/phonoramp_ctrl.spice: build/synth/phonoramp_ctrl.v flow/netlist_spice.py netlist/ctrl_cosim.spice Makefile
+	$(PYTHON) flow/netlist_spice.py $< --kit $(KIT_CELLS) --like netlist/ctrl_cosim.spice --wire-ff-per-pin $(WIRE_FF_PER_PIN) -o $@
 
 layout: build/layout/trim_dac.gds
 

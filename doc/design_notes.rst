@@ -187,13 +187,14 @@ channel took 2,040 to 2,121 s per run against its 40-minute limit, and the
 whole CI 61.4 minutes. On the first 2.4 us of ``channel_k10`` at typical
 (ngspice outside signoff, one thread), ``xtrtol=7`` with the 0.2 ns cap took
 58,000 Newton iterations (41,000 without the cap) where the CI setting took
-87,000. In
-``signoff sim`` runs of this version, with eight runs side by side, the
-channel runs took 1,219 to 1,576 s, and every search ended on the trim code of
-the CI runs at ``trtol=1`` (186, 234 at K = 10; 46, 70, 23 at K = 20). The
-delays came 0.01 to 0.17 ns shorter (code 0 at K = 20 and fast: 7.92 against
-8.09 ns), which moved ``inl1_lsb`` at typical from -0.002 to -0.047 LSB;
-``make crossings`` keeps the ``trtol=1`` runs for comparison.
+87,000. In the whole CI run of this version the channel runs took 1,192 to
+1,322 s, with ``channel_k10`` and ``hv_absent`` still at ``reltol=5e-4`` (see
+'Timestep too small with the drawn DAC'), and every search ended on the trim code of the previous CI run at
+``trtol=1`` (186, 234, 140 at K = 10; 46, 70, 23 at K = 20). Against that run
+the delays at codes 0 and 50 moved by -0.05 to +0.005 ns at K = 10 and by
+-0.17 to -0.07 ns at K = 20, where the default ``reltol`` is kept; at typical
+``inl1_lsb`` moved from -0.002 to +0.011 LSB. ``make crossings`` keeps
+``channel_k10`` at ``trtol=1`` at every corner for comparison.
 
 **Sine clock.** A sine source squared by a kit buffer avoids the pulse source's
 breakpoints, but the channel run stopped on 'timestep too small' 110 ns after

@@ -195,10 +195,12 @@ finding is listed with its state in this version.
      - Only ``channel_k10``, ``channel_k20``, ``active`` and ``hv_absent`` wake
        the channel with its controller. ``channel_k10`` carries the supply order
        and the LAUNCH cases ahead of its five codes, so one wake serves all
-       three, and ``active`` launches once. ``xtrtol=7`` is not used, because it moves the
-       crossings by 0.4 ns. ``active`` still cannot finish inside its limit
-       (see ``signoff/pending``).
-     - README bench times.
+       three, and ``active`` launches once. The channel decks run at
+       ``xtrtol=7`` with the step capped at 0.2 ns, which halves their Newton
+       iterations and moves their delays by at most 0.17 ns against trtol 1;
+       the whole CI run took 40.4 minutes. ``active`` still cannot finish
+       inside a CI run and is stopped at 5 minutes (see ``signoff/pending``).
+     - README bench times; the trtol-1 runs of ``make crossings``.
    * - RV-3, RR-2
      - The search read the sampler on the edge at which it changes.
      - serious

@@ -4,6 +4,9 @@
 Each instance gets its pins in the order of the kit's own .subckt line, and the
 subcircuit takes its port order from a reference .subckt (the co-simulated
 controller), so that either one can be included under the same instance line.
+Every net except the supplies can be given an estimated wire load to vss, a
+fixed capacitance for each cell pin on it, so that a net of high fanout such as
+the clock carries the most.
 """
 
 import argparse
@@ -59,7 +62,7 @@ CONNECTION = re.compile(rf"\s*\.(\w+)\s*\(\s*({IDENTIFIER})?\s*\)\s*")
 DECLARATION = re.compile(r"^\s*(input|output|inout|wire)\b")
 
 
-def convert(verilog, kit_ports, port_order, supplies=("vdd", "vss")):
+def convert(verilog, kit_ports, port_order, supplies=("vdd", "vss"), wire_ff_per_pin=0.0):
     modules = MODULE.findall(verilog)
     if len(modules) != 1:
         raise NetlistError(f"expected one module, found {len(modules)}")
@@ -72,7 +75,7 @@ def convert(verilog, kit_ports, port_order, supplies=("vdd", "vss")):
 
     lines = [f".subckt {spice_name(module)} {' '.join(port_order)}"]
     statements = [part.strip() for part in re.split(r";", body) if part.strip()]
-    spare, seen = 0, {}
+    spare, seen, pins_on = 0, {}, {}
     for statement in statements:
         if DECLARATION.match(statement):
             continue
@@ -107,8 +110,16 @@ def convert(verilog, kit_ports, port_order, supplies=("vdd", "vss")):
             else:
                 raise NetlistError(f"{instance}: input {pin} of {cell} is not connected")
         lines.append(f"x{instance} {' '.join(nodes)} {cell}")
+        for node in nodes:
+            if node not in supplies and not node.startswith("open_"):
+                pins_on[node] = pins_on.get(node, 0) + 1
     if len(lines) == 1:
         raise NetlistError("the module holds no cell")
+    if wire_ff_per_pin < 0:
+        raise NetlistError("the wire load per pin cannot be negative")
+    if wire_ff_per_pin > 0:
+        for node, count in pins_on.items():
+            lines.append(f"cwire_{node} {node} {supplies[1]} {wire_ff_per_pin * count:g}f")
     lines.append(f".ends {spice_name(module)}")
     return "\n".join(lines) + "\n"
 
@@ -119,13 +130,15 @@ def main(argv=None):
     parser.add_argument("--kit", required=True, help="the kit's SPICE netlist of its cells")
     parser.add_argument("--like", required=True, help="a netlist whose .subckt of the same name gives the port order")
     parser.add_argument("--name", default="phonoramp_ctrl")
+    parser.add_argument("--wire-ff-per-pin", type=float, default=0.0,
+                        help="estimated wire load to vss for each cell pin on a net, in fF")
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
     try:
         verilog = Path(args.verilog).read_text()
         kit = read_kit_ports(Path(args.kit).read_text())
         order = read_reference_ports(Path(args.like).read_text(), args.name)
-        text = convert(verilog, kit, order)
+        text = convert(verilog, kit, order, wire_ff_per_pin=args.wire_ff_per_pin)
     except (OSError, NetlistError) as error:
         print(f"netlist_spice: {error}", file=sys.stderr)
         return 1

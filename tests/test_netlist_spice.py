@@ -95,3 +95,24 @@ def test_command_writes_the_subcircuit(tmp_path):
                                  "--like", str(CASES / "reference.spice"), "--name", "pair", "-o", str(out)])
     assert status == 0
     assert "x_2_ y _0_ vdd vss sg13g2_inv_1" in out.read_text()
+
+
+def test_wire_load_scales_with_the_pins_on_each_net():
+    text = netlist_spice.convert((CASES / "pair.v").read_text(), kit(), order(), wire_ff_per_pin=1.5)
+    lines = text.splitlines()
+    # _0_ joins the nand's output and the inverter's input: two pins, twice a port's load
+    assert "cwire__0_ _0_ vss 3f" in lines
+    assert "cwire_a a vss 1.5f" in lines
+    assert "cwire_y y vss 1.5f" in lines
+    assert not any(line.startswith("cwire_vdd") or line.startswith("cwire_vss") for line in lines)
+    assert lines[-1] == ".ends pair"
+
+
+def test_no_wire_load_by_default():
+    text = netlist_spice.convert((CASES / "pair.v").read_text(), kit(), order())
+    assert "cwire" not in text
+
+
+def test_negative_wire_load_fails():
+    with pytest.raises(netlist_spice.NetlistError, match="negative"):
+        netlist_spice.convert((CASES / "pair.v").read_text(), kit(), order(), wire_ff_per_pin=-1.0)

@@ -10,25 +10,25 @@ CLK, ENABLE, K, CODE, LAUNCH -> phonoramp_ctrl (SystemVerilog) -> trim, tap, lau
 
 ## Results
 
-The figures below come from one whole CI run of `.ci/run` on a clean clone on this machine (8 cores, 61.4 minutes of wall time), in which `signoff run signoff/phonoramp.toml` ran every bench at every corner with the controller co-simulated through d_cosim and Verilator. Every cell is simulated from its schematic except the trim DAC, which the channel benches simulate as its drawn layout's extraction with each bit's units merged by Magic (`build/layout/trim_dac_merged.spice`); `signoff/trim_dac.toml` simulates the unmerged extraction. The corners are typical (tt, 1.2 V, 27 C, vddhv 3.3 V), slow (ss, 1.08 V, 0 C, 3.0 V, passives wcs) and fast (ff, 1.32 V, 85 C, 3.6 V, passives bcs).
+The figures below come from one whole CI run of `.ci/run` on a clean clone on this machine (8 cores, 40.4 minutes of wall time), in which `signoff run signoff/phonoramp.toml` ran every bench at every corner with the controller co-simulated through d_cosim and Verilator. Every cell is simulated from its schematic except the trim DAC, which the channel benches simulate as its drawn layout's extraction with each bit's units merged by Magic (`build/layout/trim_dac_merged.spice`); `signoff/trim_dac.toml` simulates the unmerged extraction. The corners are typical (tt, 1.2 V, 27 C, vddhv 3.3 V), slow (ss, 1.08 V, 0 C, 3.0 V, passives wcs) and fast (ff, 1.32 V, 85 C, 3.6 V, passives bcs). The channel decks (`channel_k10`, `channel_k20`, `hv_absent`) run at ngspice's default trtol of 7 (`set xtrtol=7`) with the time step capped at 0.2 ns, and `channel_k10` and `hv_absent` at `reltol=5e-4`; their searches end on the same trim codes as the previous whole CI run at trtol 1, and their delays differ from that run's by -0.05 to +0.005 ns at K = 10 and by -0.17 to -0.07 ns at K = 20 (codes 0 and 50; `doc/design_notes.rst`, and the trtol-1 runs of `doc/crossings.rst`).
 
 | figure | bench | typical | slow | fast | limit |
 |---|---|---|---|---|---|
 | calibration time, K = 10 | channel_k10 | 3.03 us | 3.03 us | 3.03 us | 5 us |
 | calibration time, K = 20 | channel_k20 | 3.83 us | 3.83 us | 3.83 us | 5 us |
-| code-50 delay error, K = 10 | channel_k10 | +0.15 % | +0.24 % | +0.27 % | ±2 % |
-| code-50 delay error, K = 20 | channel_k20 | +0.38 % | +0.51 % | +0.37 % | ±2 % |
+| code-50 delay error, K = 10 | channel_k10 | +0.12 % | +0.20 % | +0.28 % | ±2 % |
+| code-50 delay error, K = 20 | channel_k20 | +0.29 % | +0.45 % | +0.30 % | ±2 % |
 | final trim code, K = 10 | channel_k10 | 186 | 234 | 140 | 10 or more from 0 and 255 |
 | final trim code, K = 20 | channel_k20 | 46 | 70 | 23 | 10 or more from 0 and 255 |
-| code-0 delay | channel_k10 | 5.86 ns | 6.64 ns | 5.36 ns | 8 ns |
-| INL at code 1 | channel_k10 | -0.002 LSB | +0.044 LSB | -0.013 LSB | ±0.5 LSB |
-| INL at code 32 | channel_k10 | +0.058 LSB | +0.162 LSB | -0.153 LSB | ±0.5 LSB |
-| OUT swing, every launch | channel_k10 | 101.0 % | 101.0 % | 100.9 % | 90 % of vddhv |
-| OUT pulse width, six launches | channel_k10 | 45.4 to 47.1 ns | 45.5 to 47.8 ns | 44.6 to 46.6 ns | 40 to 50 ns |
+| code-0 delay | channel_k10 | 5.82 ns | 6.60 ns | 5.33 ns | 8 ns |
+| INL at code 1 | channel_k10 | +0.011 LSB | +0.065 LSB | -0.002 LSB | ±0.5 LSB |
+| INL at code 32 | channel_k10 | +0.071 LSB | +0.161 LSB | -0.135 LSB | ±0.5 LSB |
+| OUT swing, every launch | channel_k10 | 100.9 % | 101.0 % | 100.9 % | 90 % of vddhv |
+| OUT pulse width, six launches | channel_k10 | 45.4 to 47.1 ns | 45.5 to 48.0 ns | 44.6 to 46.6 ns | 40 to 50 ns |
 | OUT while vddhv ramps with vdd absent | channel_k10 | 5.5 % | 6.4 % | 4.5 % | 10 % of vddhv |
 | smallest step over 64 codes | sweep, 8 parts at typical | 0.99 LSB | | | 0 LSB or more |
 | sigma of delay(32) - delay(0), 20 samples | mismatch, typical | 0.48 ns | | | 1.0 ns |
-| trim margin over 20 mismatch samples | mismatch, typical | 55 codes or more | | | 10 codes |
+| trim margin over 20 mismatch samples | mismatch, typical | 55 to 79 codes | | | 10 codes |
 | trim code with vddhv absent at ENABLE | hv_absent | 0, TRIM_LIMIT high, READY low | same | same | a limit, READY low |
 | OUT at rest, code 0, comparator offset forced to -8 mV | offset | | | 0.000002 % | 10 % of vddhv |
 | power-down current | sleep | | | 0.99 uA | 2 uA |
@@ -37,7 +37,7 @@ The figures below come from one whole CI run of `.ci/run` on a clean clone on th
 | rms jitter at code 63, .noise estimate | jitter | 135 ps | 121 ps | 160 ps | 50 ps, stretch, missed |
 | largest DAC step, trim 10 to 245, 20 seeds | dac_steps (unmerged extraction) | 1.08 % | 1.10 % (slow and fast together) | | 1.5 % |
 
-`dac_settle_mismatch` holds the DAC current within 0.0013 % on all 20 seeds at slow. The `active` bench, with the controller as its synthesised netlist of kit cells at transistor level, is stopped at its 30-minute limit in CI; the attempts to make it fit are listed in `signoff/pending`. The corner crossings of `make crossings` are in `doc/crossings.rst`. Every open item is in `signoff/pending`.
+All figures in the table are from the schematics with the merged DAC extraction, except `dac_steps`, which is the unmerged extraction. `dac_settle_mismatch` holds the DAC current within 0.0013 % on all 20 seeds at slow. The `active` bench, with the controller as its synthesised netlist of kit cells at transistor level and an estimated wire load of 1.5 fF for each cell pin on a net (51 fF on the search clock), needs about 90 minutes of CPU and is stopped at its 5-minute limit in CI; the attempts to make it fit are listed in `signoff/pending`. The corner crossings of `make crossings` are in `doc/crossings.rst`. Every open item is in `signoff/pending`.
 
 ### Drawn trim DAC
 
@@ -51,20 +51,20 @@ Seconds of wall time for each ngspice run in the same CI run, eight runs side by
 
 | bench | runs | longest run | all runs |
 |---|---|---|---|
-| channel_k10 | 3 corners | 2,121 s | 6,157 s |
-| channel_k20 | 3 corners | 2,098 s | 6,114 s |
-| hv_absent | 3 corners | 873 s | 2,534 s |
-| active | typical | stopped at 1,800 s | 1,800 s |
-| mismatch | 20 samples at typical | 187 s | 3,072 s |
-| sweep | 8 parts at typical | 304 s | 2,222 s |
-| sleep | fast | 432 s | 432 s |
-| jitter | 3 corners | 275 s | 796 s |
-| offset | fast | 115 s | 115 s |
-| trim_dac_dc | 3 corners and 20 samples at slow | 69 s | 1,152 s |
-| comparator_cm | 3 corners | 43 s | 128 s |
-| dac_steps | 20 samples at 3 corners | 19 s | 846 s |
+| channel_k10 | 3 corners | 1,233 s | 3,626 s |
+| channel_k20 | 3 corners | 1,322 s | 3,835 s |
+| hv_absent | 3 corners | 637 s | 1,826 s |
+| active | typical | stopped at 300 s | 300 s |
+| mismatch | 20 samples at typical | 161 s | 2,751 s |
+| sweep | 8 parts at typical | 285 s | 2,132 s |
+| sleep | fast | 366 s | 366 s |
+| jitter | 3 corners | 239 s | 678 s |
+| offset | fast | 119 s | 119 s |
+| trim_dac_dc | 3 corners and 20 samples at slow | 53 s | 1,050 s |
+| comparator_cm | 3 corners | 47 s | 138 s |
+| dac_steps | 20 samples at 3 corners | 19 s | 869 s |
 
-The whole CI run took 61.4 minutes, over the 60-minute limit. The channel runs are about 75 % slower than in the previous version (the drawn DAC's extraction, the controller's clamps, header and second sampler, and `reltol=5e-4` on `channel_k10`) and reach 35 minutes against their 40-minute limit, and `active` starts 25 minutes in and runs to its limit. Both are listed in `signoff/pending`.
+The whole CI run took 40.4 minutes (`signoff run signoff/phonoramp.toml` 37 minutes, then `signoff/trim_dac.toml`). The channel runs take up to 1,322 s against their 40-minute limit.
 
 ## Set-up
 
