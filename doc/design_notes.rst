@@ -193,8 +193,10 @@ whole CI 61.4 minutes. On the first 2.4 us of ``channel_k10`` at typical
 ``trtol=1`` (186, 234, 140 at K = 10; 46, 70, 23 at K = 20). Against that run
 the delays at codes 0 and 50 moved by -0.05 to +0.005 ns at K = 10 and by
 -0.17 to -0.07 ns at K = 20, where the default ``reltol`` is kept; at typical
-``inl1_lsb`` moved from -0.002 to +0.011 LSB. ``make crossings`` keeps
-``channel_k10`` at ``trtol=1`` at every corner for comparison.
+``inl1_lsb`` moved from -0.002 to +0.011 LSB. ``make crossings`` runs
+``channel_k10`` at ``trtol=1`` at every corner of this version: it ends on the
+same trim codes, its delays are 0.004 to 0.05 ns longer than the CI run's, and
+its INL differs by at most 0.014 LSB (``doc/crossings.rst``).
 
 **Sine clock.** A sine source squared by a kit buffer avoids the pulse source's
 breakpoints, but the channel run stopped on 'timestep too small' 110 ns after

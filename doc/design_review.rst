@@ -207,12 +207,13 @@ finding is listed with its state in this version.
      - fire is re-timed on the falling edge of the ungated clock, and the search
        and the pulse counter read that flop.
      - ``logic`` runs a calibration and a launch with a sampler that changes at
-       the clock edge. ``make crossings`` runs ``channel_k10`` with
-       ``xtrtol=7``: it ends on trim 185 at typical and 233 at slow, against
-       the README's figures at trtol 1. Its fast run stopped on 'timestep too
-       small' before ``channel_k10`` took ``reltol=5e-4``. ``active`` cannot
-       finish in CI, so the synthesised controller's trim code is not shown
-       there.
+       the clock edge. The CI runs of ``channel_k10`` at ``xtrtol=7`` and
+       ``make crossings``' runs at trtol 1 end on the same trim code at every
+       corner (186, 234 and 140 at typical, slow and fast), with delays 0.004
+       to 0.05 ns apart. An earlier run at ``xtrtol=7`` without the 0.2 ns step
+       cap ended on 185 at typical: a sampler latch had flipped in a long step
+       (design notes), not a race. ``active`` cannot finish in CI, so the
+       synthesised controller's own trim code is not shown (``signoff/pending``).
    * - RV-4, RR-1
      - The replica loop on the DAC gate line is unstable.
      - serious

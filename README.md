@@ -10,7 +10,7 @@ CLK, ENABLE, K, CODE, LAUNCH -> phonoramp_ctrl (SystemVerilog) -> trim, tap, lau
 
 ## Results
 
-The figures below come from one whole CI run of `.ci/run` on a clean clone on this machine (8 cores, 40.4 minutes of wall time), in which `signoff run signoff/phonoramp.toml` ran every bench at every corner with the controller co-simulated through d_cosim and Verilator. Every cell is simulated from its schematic except the trim DAC, which the channel benches simulate as its drawn layout's extraction with each bit's units merged by Magic (`build/layout/trim_dac_merged.spice`); `signoff/trim_dac.toml` simulates the unmerged extraction. The corners are typical (tt, 1.2 V, 27 C, vddhv 3.3 V), slow (ss, 1.08 V, 0 C, 3.0 V, passives wcs) and fast (ff, 1.32 V, 85 C, 3.6 V, passives bcs). The channel decks (`channel_k10`, `channel_k20`, `hv_absent`) run at ngspice's default trtol of 7 (`set xtrtol=7`) with the time step capped at 0.2 ns, and `channel_k10` and `hv_absent` at `reltol=5e-4`; their searches end on the same trim codes as the previous whole CI run at trtol 1, and their delays differ from that run's by -0.05 to +0.005 ns at K = 10 and by -0.17 to -0.07 ns at K = 20 (codes 0 and 50; `doc/design_notes.rst`, and the trtol-1 runs of `doc/crossings.rst`).
+The figures below come from one whole CI run of `.ci/run` on a clean clone on this machine (8 cores, 40.4 minutes of wall time), in which `signoff run signoff/phonoramp.toml` ran every bench at every corner with the controller co-simulated through d_cosim and Verilator. Every cell is simulated from its schematic except the trim DAC, which the channel benches simulate as its drawn layout's extraction with each bit's units merged by Magic (`build/layout/trim_dac_merged.spice`); `signoff/trim_dac.toml` simulates the unmerged extraction. The corners are typical (tt, 1.2 V, 27 C, vddhv 3.3 V), slow (ss, 1.08 V, 0 C, 3.0 V, passives wcs) and fast (ff, 1.32 V, 85 C, 3.6 V, passives bcs). The channel decks (`channel_k10`, `channel_k20`, `hv_absent`) run at ngspice's default trtol of 7 (`set xtrtol=7`) with the time step capped at 0.2 ns, and `channel_k10` and `hv_absent` at `reltol=5e-4`; their searches end on the same trim codes as the previous whole CI run at trtol 1, and their delays differ from that run's by -0.05 to +0.005 ns at K = 10 and by -0.17 to -0.07 ns at K = 20 (codes 0 and 50); the trtol-1 runs of `channel_k10` in `doc/crossings.rst`, made on this version, end on the same trim codes with delays 0.004 to 0.05 ns longer (`doc/design_notes.rst`).
 
 | figure | bench | typical | slow | fast | limit |
 |---|---|---|---|---|---|
