@@ -187,8 +187,8 @@ channel took 2,040 to 2,121 s per run against its 40-minute limit, and the
 whole CI 61.4 minutes. On the first 2.4 us of ``channel_k10`` at typical
 (ngspice outside signoff, one thread), ``xtrtol=7`` with the 0.2 ns cap took
 58,000 Newton iterations (41,000 without the cap) where the CI setting took
-87,000. In the whole CI run of this version the channel runs took 1,192 to
-1,322 s, with ``channel_k10`` and ``hv_absent`` still at ``reltol=5e-4`` (see
+87,000. In the last whole CI run (35.0 minutes) the channel runs took at most
+1,073 s, with ``channel_k10`` and ``hv_absent`` still at ``reltol=5e-4`` (see
 'Timestep too small with the drawn DAC'), and every search ended on the trim code of the previous CI run at
 ``trtol=1`` (186, 234, 140 at K = 10; 46, 70, 23 at K = 20). Against that run
 the delays at codes 0 and 50 moved by -0.05 to +0.005 ns at K = 10 and by

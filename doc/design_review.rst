@@ -198,7 +198,7 @@ finding is listed with its state in this version.
        three, and ``active`` launches once. The channel decks run at
        ``xtrtol=7`` with the step capped at 0.2 ns, which halves their Newton
        iterations and moves their delays by at most 0.17 ns against trtol 1;
-       the whole CI run took 40.4 minutes. ``active`` still cannot finish
+       the whole CI run took 35.0 minutes. ``active`` still cannot finish
        inside a CI run and is stopped at 5 minutes (see ``signoff/pending``).
      - README bench times; the trtol-1 runs of ``make crossings``.
    * - RV-3, RR-2

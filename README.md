@@ -10,7 +10,7 @@ CLK, ENABLE, K, CODE, LAUNCH -> phonoramp_ctrl (SystemVerilog) -> trim, tap, lau
 
 ## Results
 
-The figures below come from one whole CI run of `.ci/run` on a clean clone on this machine (8 cores, 40.4 minutes of wall time), in which `signoff run signoff/phonoramp.toml` ran every bench at every corner with the controller co-simulated through d_cosim and Verilator. Every cell is simulated from its schematic except the trim DAC, which the channel benches simulate as its drawn layout's extraction with each bit's units merged by Magic (`build/layout/trim_dac_merged.spice`); `signoff/trim_dac.toml` simulates the unmerged extraction. The corners are typical (tt, 1.2 V, 27 C, vddhv 3.3 V), slow (ss, 1.08 V, 0 C, 3.0 V, passives wcs) and fast (ff, 1.32 V, 85 C, 3.6 V, passives bcs). The channel decks (`channel_k10`, `channel_k20`, `hv_absent`) run at ngspice's default trtol of 7 (`set xtrtol=7`) with the time step capped at 0.2 ns, and `channel_k10` and `hv_absent` at `reltol=5e-4`; their searches end on the same trim codes as the previous whole CI run at trtol 1, and their delays differ from that run's by -0.05 to +0.005 ns at K = 10 and by -0.17 to -0.07 ns at K = 20 (codes 0 and 50); the trtol-1 runs of `channel_k10` in `doc/crossings.rst`, made on this version, end on the same trim codes with delays 0.004 to 0.05 ns longer (`doc/design_notes.rst`).
+The figures below come from one whole CI run of `.ci/run` on a clean clone of this version on this machine (8 cores, 35.0 minutes of wall time), in which `signoff run signoff/phonoramp.toml` ran every bench at every corner with the controller co-simulated through d_cosim and Verilator. Every cell is simulated from its schematic except the trim DAC, which the channel benches simulate as its drawn layout's extraction with each bit's units merged by Magic (`build/layout/trim_dac_merged.spice`); `signoff/trim_dac.toml` simulates the unmerged extraction. The corners are typical (tt, 1.2 V, 27 C, vddhv 3.3 V), slow (ss, 1.08 V, 0 C, 3.0 V, passives wcs) and fast (ff, 1.32 V, 85 C, 3.6 V, passives bcs). The channel decks (`channel_k10`, `channel_k20`, `hv_absent`) run at ngspice's default trtol of 7 (`set xtrtol=7`) with the time step capped at 0.2 ns, and `channel_k10` and `hv_absent` at `reltol=5e-4`; their searches end on the same trim codes as the earlier whole CI run at trtol 1, and their delays differ from that run's by -0.05 to +0.005 ns at K = 10 and by -0.17 to -0.07 ns at K = 20 (codes 0 and 50); the trtol-1 runs of `channel_k10` in `doc/crossings.rst`, made on this version, end on the same trim codes with delays 0.004 to 0.05 ns longer (`doc/design_notes.rst`).
 
 | figure | bench | typical | slow | fast | limit |
 |---|---|---|---|---|---|
@@ -51,20 +51,20 @@ Seconds of wall time for each ngspice run in the same CI run, eight runs side by
 
 | bench | runs | longest run | all runs |
 |---|---|---|---|
-| channel_k10 | 3 corners | 1,233 s | 3,626 s |
-| channel_k20 | 3 corners | 1,322 s | 3,835 s |
-| hv_absent | 3 corners | 637 s | 1,826 s |
+| channel_k10 | 3 corners | 999 s | 2,921 s |
+| channel_k20 | 3 corners | 1,073 s | 3,122 s |
+| hv_absent | 3 corners | 523 s | 1,540 s |
 | active | typical | stopped at 300 s | 300 s |
-| mismatch | 20 samples at typical | 161 s | 2,751 s |
-| sweep | 8 parts at typical | 285 s | 2,132 s |
-| sleep | fast | 366 s | 366 s |
-| jitter | 3 corners | 239 s | 678 s |
-| offset | fast | 119 s | 119 s |
-| trim_dac_dc | 3 corners and 20 samples at slow | 53 s | 1,050 s |
-| comparator_cm | 3 corners | 47 s | 138 s |
-| dac_steps | 20 samples at 3 corners | 19 s | 869 s |
+| mismatch | 20 samples at typical | 129 s | 2,304 s |
+| sweep | 8 parts at typical | 228 s | 1,785 s |
+| sleep | fast | 396 s | 396 s |
+| jitter | 3 corners | 197 s | 580 s |
+| offset | fast | 105 s | 105 s |
+| trim_dac_dc | 3 corners and 20 samples at slow | 50 s | 1,015 s |
+| comparator_cm | 3 corners | 40 s | 118 s |
+| dac_steps | 20 samples at 3 corners | 22 s | 950 s |
 
-The whole CI run took 40.4 minutes (`signoff run signoff/phonoramp.toml` 37 minutes, then `signoff/trim_dac.toml`). The channel runs take up to 1,322 s against their 40-minute limit.
+The whole CI run took 35.0 minutes (`signoff run signoff/phonoramp.toml` 32 minutes, then `signoff/trim_dac.toml`). The channel runs take up to 1,073 s against their 40-minute limit.
 
 ## Set-up
 
