@@ -30,10 +30,7 @@ rlaunch launch_source launch 50
 
 .save v(launch) v(out) v(fire) v(ready) v(trim_limit) v(xchan.trim7_c) v(xchan.trim6_c) v(xchan.trim5_c) v(xchan.trim4_c)
 + v(xchan.trim3_c) v(xchan.trim2_c) v(xchan.trim1_c) v(xchan.trim0_c) i(vdd)
-* time step at most 0.2 ns: with the whole run at XSPICE's own trtol (set xtrtol=7 in
-* signoff/phonoramp.toml), a 0.53 ns step across the comparator's edge let Newton settle a
-* sampler flip-flop's master latch in its other state with D steady (design notes)
-.tran 1n {t_end} 0 0.2n
+.tran 1n {t_end} 0 {t_max_step}
 
 * calibration
 .meas tran t_ready when v(ready)={vdd/2} rise=1

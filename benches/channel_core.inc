@@ -4,6 +4,12 @@
 
 .include ../netlist/phonoramp.spice
 
+* largest time step of the channel decks' .tran: with the whole run at XSPICE's own trtol
+* (set xtrtol=7 in signoff/phonoramp.toml), a 0.53 ns step across the comparator's edge let
+* Newton settle a sampler flip-flop's master latch in its other state with D steady
+* (design notes)
+.param t_max_step=0.2n
+
 xchan vdd 0 vddhv iref clk enable k4 k3 k2 k1 k0 code5 code4 code3 code2 code1 code0
 + launch out fire ready trim_limit phonoramp
 
