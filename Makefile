@@ -59,6 +59,11 @@ channel: all
 crossings: all
 	sh crossings/run.sh
 
+# the synthesised controller through the kit's OpenROAD flow, in build/flow
+.PHONY: flow
+flow: build/synth/phonoramp_ctrl.v
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) flow/run_flow.py
+
 logic: build/logic/logic_tb
 	vvp -n $<
 

@@ -117,6 +117,12 @@ module phonoramp_ctrl (
     logic       cut_request;
     logic       cut;
 
+    // the arm rises on the edge at which the search enters DONE, with READY, so that a LAUNCH
+    // in the first period after READY is not lost
+    logic done_next;
+
+    assign done_next = state == HOLD && count == 8'(HOLD_CYCLES) && result != 8'h00 && result != 8'hff;
+
     // Fire is sampled on both clock edges, and the pulse ends on the eighth edge after the
     // first sample that saw it, which puts fire 40 to 45 ns ahead of the ending edge.
     // fire_fall_q and fire_r change on the falling edge and are read here on the rising one.
@@ -130,7 +136,7 @@ module phonoramp_ctrl (
         end else begin
             case (launch)
                 OFF:
-                    if (ready) begin
+                    if (ready || done_next) begin
                         launch   <= ARMED;
                         arm_held <= 1'b1;
                     end
