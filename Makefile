@@ -64,6 +64,22 @@ crossings: all
 flow: build/synth/phonoramp_ctrl.v
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) flow/run_flow.py
 
+# outside CI: the model bench at each corner, then 1000 model channels a corner under
+# mismatch against the transistor samples of the last whole sign-off run
+MODEL_RUNS := build/model
+SIGNOFF_RUN := build/signoff/phonoramp/spec
+
+.PHONY: model-mismatch datasheet-plots
+model-mismatch: all
+	for corner in typical slow fast; do \
+	  signoff sim signoff/phonoramp.toml model --corner $$corner --out $(MODEL_RUNS)/$$corner || exit 1; done
+	$(PYTHON) -m model.montecarlo $(MODEL_RUNS)/typical/spec/model/typical $(MODEL_RUNS)/slow/spec/model/slow \
+	  $(MODEL_RUNS)/fast/spec/model/fast --transistor $(SIGNOFF_RUN)/mismatch -o doc/model_mismatch.txt
+
+# the datasheet's plots from the last whole sign-off run
+datasheet-plots:
+	$(PYTHON) doc/plots.py --model $(SIGNOFF_RUN)/model --values $(SIGNOFF_RUN)/values.csv -o doc
+
 logic: build/logic/logic_tb
 	vvp -n $<
 
