@@ -135,6 +135,13 @@ always-on reset synchroniser holds low, and the tap bus resets to 0. ``sleep``
 reads 0.98 uA, with the controller's rail at 17 mV and every boundary net at
 5 uV.
 
+**LAUNCH lost in the first period after READY.** READY rose on the edge at
+which the search entered DONE, but the launch machine set ``arm_held`` one edge
+later, so a LAUNCH in that period left the launch flip-flop in reset and gave no
+OUT. The extended logic bench found it (``LAUNCH 2 ns after READY rises is
+taken``). The launch machine now leaves OFF on the same edge as the search enters
+DONE, so the arm rises with READY and READY's own timing is unchanged.
+
 Supplies
 --------
 
@@ -252,3 +259,23 @@ did the unchanged deck stopped at 2.9683 us. The failure is not one coupling
 and its cause is not found. ``channel_k10`` and ``hv_absent`` run at
 ``reltol=5e-4``; at fast with ``xtrtol=7`` and the cap that run ends on trim 140
 with every delay within 0.03 ns of the ``trtol=1`` CI run.
+
+Model
+-----
+
+**Comparator blocks stuck high.** The first latency deck sourced the comparator's
+10 uA bias into its ``ibias`` pin, where the bias cell sinks it, so every output
+sat at vdd. The reference is now a sink, as in ``comparator_cm``.
+
+**Dc deck of 70 to 100 s.** An operating point for each of the 64 codes took
+0.75 s, and ``alterparam`` with ``reset`` parses the kit's model files again. The
+taps are now read from the string's own nodes in one operating point, and the
+trim codes are set by ``alter`` on the bit sources, which brought the deck to 14 s.
+
+**Model INL below the channel's.** At code 32 the model reads 0.001 to 0.06 LSB
+where the transistor channel reads 0.07 to 0.16 LSB. The model takes the ramp's
+charge curve with the comparator's input as a fixed load and its latency from a
+ramp driven by a voltage source, so the comparator's kickback onto the ramp and
+the tap filter near the crossing are not in it. delay(63) − delay(0) still agrees
+within 0.07 % at every corner.
+

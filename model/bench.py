@@ -149,6 +149,7 @@ def main():
         "dnl_max_lsb_k20": abs(extract.worst(results[20]["dnl"])),
         "span_error_pct": 100 * (model_span - path_span) / path_span,
         "model_span_ns": 1e9 * model_span,
+        "model_span_ns_k20": 1e9 * (results[20]["delays"][-1] - results[20]["delays"][0]),
         "path_span_ns": 1e9 * path_span,
         "model_trim": results[10]["trim"],
         "path_trim": path_trim,

@@ -78,7 +78,7 @@ foreach trip_code 0 63
     alter vtap$&bit dc = $&level
     let bit = bit + 1
   end
-  dc vdiff -3m 3m 20u
+  dc vdiff -10m 10m 40u
   meas dc trip find v(diff) when v(comp)=v(half) rise=1
   echo "trip_$trip_code = $&trip"
 end

@@ -8,6 +8,8 @@ IREF -> bias -> trim_dac -> ramp --+--> comparator -> AND(release) -> level_shif
 CLK, ENABLE, K, CODE, LAUNCH -> phonoramp_ctrl (SystemVerilog) -> trim, tap, launch latch, out_en, READY
 ```
 
+The datasheet, with pins, the calibration sequence, electrical characteristics, the model's linearity, jitter and steering figures, is `doc/datasheet.rst`.
+
 ## Results
 
 The figures below come from one whole CI run of `.ci/run` on a clean clone of this version on this machine (8 cores, 35.0 minutes of wall time), in which `signoff run signoff/phonoramp.toml` ran every bench at every corner with the controller co-simulated through d_cosim and Verilator. Every cell is simulated from its schematic except the trim DAC, which the channel benches simulate as its drawn layout's extraction with each bit's units merged by Magic (`build/layout/trim_dac_merged.spice`); `signoff/trim_dac.toml` simulates the unmerged extraction. The corners are typical (tt, 1.2 V, 27 C, vddhv 3.3 V), slow (ss, 1.08 V, 0 C, 3.0 V, passives wcs) and fast (ff, 1.32 V, 85 C, 3.6 V, passives bcs). The channel decks (`channel_k10`, `channel_k20`, `hv_absent`) run at ngspice's default trtol of 7 (`set xtrtol=7`) with the time step capped at 0.2 ns, and `channel_k10` and `hv_absent` at `reltol=5e-4`; their searches end on the same trim codes as the earlier whole CI run at trtol 1, and their delays differ from that run's by -0.05 to +0.005 ns at K = 10 and by -0.17 to -0.07 ns at K = 20 (codes 0 and 50); the trtol-1 runs of `channel_k10` in `doc/crossings.rst`, made on this version, end on the same trim codes with delays 0.004 to 0.05 ns longer (`doc/design_notes.rst`).
@@ -35,9 +37,20 @@ The figures below come from one whole CI run of `.ci/run` on a clean clone of th
 | DAC current at the end of the wake | trim_dac_dc | +0.009 % | 0.000 % | +0.036 % | ±0.1 % |
 | comparator latency at code 0 | comparator_cm | 1.97 ns | 2.11 ns | 1.86 ns | 2.5 ns budget |
 | rms jitter at code 63, .noise estimate | jitter | 135 ps | 121 ps | 160 ps | 50 ps, stretch, missed |
+| largest INL over 64 codes, K = 10 | model | 0.006 LSB | 0.001 LSB | 0.064 LSB | 1 LSB |
+| largest DNL over 64 codes, K = 10 | model | 0.003 LSB | 0.001 LSB | 0.006 LSB | |
+| delay(63) - delay(0), model against transistors | model | +0.06 % | -0.04 % | -0.04 % | ±2 % |
+| delay(63) - delay(0), transistors | model | 118.81 ns | 117.89 ns | 119.88 ns | |
+| steering-angle error, 16 elements, 0 to 2.33° | model | 0.021° | 0.021° | 0.022° | |
 | largest DAC step, trim 10 to 245, 20 seeds | dac_steps (unmerged extraction) | 1.08 % | 1.10 % (slow and fast together) | | 1.5 % |
 
 All figures in the table are from the schematics with the merged DAC extraction, except `dac_steps`, which is the unmerged extraction. `dac_settle_mismatch` holds the DAC current within 0.0013 % on all 20 seeds at slow. The `active` bench, with the controller as its synthesised netlist of kit cells at transistor level and an estimated wire load of 1.5 fF for each cell pin on a net (51 fF on the search clock), needs about 90 minutes of CPU and is stopped at its 5-minute limit in CI; the attempts to make it fit are listed in `signoff/pending`. The corner crossings of `make crossings` are in `doc/crossings.rst`. Every open item is in `signoff/pending`.
+
+The `model` bench fits the Python model under `model/` from block simulations at each corner (the trim DAC's bit currents, the string's taps, the comparator's trip points and latency against slope, LAUNCH to the ramp's release, the output stage and `.noise`), runs the wake-up search on it, and runs the analog path once on transistors with the search in the deck to compare delay(63) - delay(0). Its own jitter estimate reads 137, 122 and 163 ps, each contribution named in `doc/datasheet.rst`.
+
+### Controller flow
+
+`make flow` (`flow/run_flow.py`) takes the synthesised controller, the same netlist that `active` simulates, through the kit's stock OpenROAD flow and times the routed block at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, each with a 5 % derate. Worst setup slack 3.16 ns, worst hold slack 0.13 ns, no routing violation; 324 cells in a die of 18,875 um² (4,776 um² of cells).
 
 ### Drawn trim DAC
 
@@ -73,6 +86,8 @@ make channel    # builds the cells, the controller library, the synthesised cont
 make test       # unit tests, the controller bench and signoff run on every configuration in signoff/
 ```
 
+`make model-mismatch` (outside CI) runs the model bench at each corner and 1000 model channels a corner under mismatch, against the transistor samples of the last whole sign-off run, and writes `doc/model_mismatch.txt`. `make datasheet-plots` draws the datasheet's plots from the last whole sign-off run; it needs matplotlib (`python3 -m pip install matplotlib`).
+
 `make crossings` (outside CI) runs the block benches at the corners that cross the sign-off set, and the channel with IREF at 8 and 12 uA and at every corner at trtol 1 (`-D xtrtol=1`), and writes `doc/crossings.rst`.
 
-The project needs `signoff`, the sign-off command installed on the machine, together with xschem, ngspice with XSPICE, Verilator, Icarus Verilog, Yosys, Magic, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. `.ci/run` installs the remaining packages, calls `make test` and prints `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the machine, together with xschem, ngspice with XSPICE, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. `.ci/run` installs the remaining packages, calls `make test` and prints `signoff/pending`.
