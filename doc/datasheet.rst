@@ -37,14 +37,15 @@ Sources of the figures
 
 Every figure names the run that made it and what it simulates:
 
-* **Channel**: the whole sign-off run of commit 49a815c (``.ci/run`` on a clean clone), with every
+* **Channel**: the whole sign-off run of commit ccd3ed6 (``.ci/run`` on a clean clone), with every
   cell from its schematic except the trim DAC, which is its drawn layout's extraction with each
   bit's units merged. The controller is co-simulated through d_cosim and Verilator.
-* **Model**: the ``model`` bench of commit b3ebf99, run by ``signoff sim`` at each corner. It fits
-  the Python model from block simulations at that corner (schematics, and the merged extraction of
-  the trim DAC) and compares it with one transistor channel.
-* **Mismatch model**: ``make model-mismatch`` of commit b3ebf99, written to ``doc/model_mismatch.txt``.
-* **Flow**: ``make flow`` of commit b3ebf99.
+* **Model**: the ``model`` bench in the same run. At each corner it fits the Python model from
+  block simulations (schematics, and the merged extraction of the trim DAC) and compares it with
+  one transistor channel.
+* **Mismatch model**: ``make model-mismatch``'s model step on that run's model and mismatch
+  folders, written to ``doc/model_mismatch.txt``.
+* **Flow**: the ``flow`` bench in the same run.
 
 The corners are typical (tt, 1.2 V, 27 C, vddhv 3.3 V), slow (ss, 1.08 V, 0 C, 3.0 V, passives
 wcs) and fast (ff, 1.32 V, 85 C, 3.6 V, passives bcs).
@@ -180,8 +181,24 @@ Mismatch
 Under 20 fixed mismatch seeds at typical, K = 10, with the trim searched on each sample, the sigma
 of delay(32) − delay(0) is 0.48 ns, or 0.25 LSB (channel, ``mismatch``), against a limit of 1.0 ns.
 Every sample's trim code lies 55 to 79 codes from its limits. The model's mismatch run draws 1000
-channels a corner from the unit, resistor and offset sigmas that 20 seeded block simulations show,
-calibrates each, and gives the sigmas listed in ``doc/model_mismatch.txt``.
+channels a corner from the unit, resistor and offset sigmas that 20 seeded block simulations show
+(``doc/model_mismatch.txt``), and calibrates each:
+
+=========================================== ========= ========= =========
+mismatch model, K = 10                      typical   slow      fast
+=========================================== ========= ========= =========
+trim DAC unit sigma, from the bit currents  5.8 %     6.4 %     5.0 %
+string half-resistor sigma                  0.86 %    0.87 %    0.86 %
+comparator offset sigma                     1.33 mV   1.28 mV   1.55 mV
+sigma of delay(32) − delay(0)               0.35 ns   0.31 ns   0.43 ns
+largest |INL| over 64 codes, median         0.04 LSB  0.04 LSB  0.08 LSB
+largest |INL| over 64 codes, worst of 1000  0.10 LSB  0.10 LSB  0.24 LSB
+=========================================== ========= ========= =========
+
+The model's sigma of delay(32) − delay(0) at typical is 0.35 ns against the transistors' 0.48 ns,
+27 % low. The model draws only the DAC units, the string resistors and one offset for the
+comparator, so the mismatch of the comparator's latency, of its offset across common mode and of
+the launch and output cells is not in it.
 
 Jitter
 ------

@@ -38,17 +38,24 @@ def block_samples(folder, seeds):
         path.write_text(mismatch_header(header, seed))
         runner.header = str(path)
         samples.append(fit.blocks_dc(fit.read_figures(runner.run("blocks_dc"), fit.dc_names())))
+    (runner.directory / "samples.json").write_text(json.dumps(
+        [{key: np.asarray(value).tolist() for key, value in sample.items()} for sample in samples]))
     return samples
 
 
 def sigmas(samples):
-    """Unit, half-resistor and offset sigmas that the seeded blocks show."""
-    bits = np.array([sample["dac_bits"] for sample in samples])
+    """Unit, half-resistor and offset sigmas that the seeded blocks show.
+
+    Each seed's bits are taken against its own always-on current and its steps against its own
+    mean step, because the bias mirrors move every unit and every step of a seed together, and
+    the search takes that common factor out."""
+    base = np.array([sample["dac_base"] for sample in samples])
+    bits = np.array([sample["dac_bits"] for sample in samples]) / base[:, None]
     relative = bits.std(axis=0, ddof=1) / bits.mean(axis=0)
     unit = float(np.sqrt(np.mean(relative ** 2 * 2.0 ** np.arange(TRIM_BITS))))
-    base = np.array([sample["dac_base"] for sample in samples])
     steps = np.diff(np.array([sample["taps"] for sample in samples]), axis=1)
-    half = float(np.sqrt(np.mean(steps.var(axis=0, ddof=1) / steps.mean(axis=0) ** 2) * 2))
+    steps = steps / steps.mean(axis=1, keepdims=True)
+    half = float(np.sqrt(np.mean(steps.var(axis=0, ddof=1)) * 2))
     offsets = np.array([sample["offsets"] for sample in samples])
     return {
         "dac_unit": unit,

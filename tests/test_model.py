@@ -108,3 +108,20 @@ def test_mismatch_header_uses_the_kit_mismatch_sections_and_the_seed():
     assert "mos_ss_mismatch" in text and "res_wcs_mismatch" in text
     assert "dio_ss\n" in text and "dio_ss_mismatch" not in text
     assert ".option seed=7 method=gear" in text
+
+
+def test_mismatch_sigmas_leave_out_the_common_factor():
+    generator = np.random.default_rng(3)
+    samples = []
+    for _ in range(400):
+        common = 1 + 0.05 * generator.standard_normal()
+        units = 2.0 ** np.arange(8)
+        bits = common * UNIT * units * (1 + 0.01 / np.sqrt(units) * generator.standard_normal(8))
+        steps = common * STEP * (1 + 0.02 / np.sqrt(2) * generator.standard_normal(63))
+        taps = 1.5 * STEP + np.concatenate(([0], np.cumsum(steps)))
+        samples.append({"dac_base": common * 97 * UNIT, "dac_bits": bits, "taps": taps,
+                        "offsets": np.full(2, 2e-3 * generator.standard_normal())})
+    sigma = montecarlo.sigmas(samples)
+    assert sigma["dac_unit"] == pytest.approx(0.01, rel=0.1)
+    assert sigma["string_half"] == pytest.approx(0.02, rel=0.1)
+    assert sigma["offset"] == pytest.approx(2e-3, rel=0.15)

@@ -12,7 +12,7 @@ The datasheet, with pins, the calibration sequence, electrical characteristics, 
 
 ## Results
 
-The figures below come from one whole CI run of `.ci/run` on a clean clone of this version on this machine (8 cores, 35.0 minutes of wall time), in which `signoff run signoff/phonoramp.toml` ran every bench at every corner with the controller co-simulated through d_cosim and Verilator. Every cell is simulated from its schematic except the trim DAC, which the channel benches simulate as its drawn layout's extraction with each bit's units merged by Magic (`build/layout/trim_dac_merged.spice`); `signoff/trim_dac.toml` simulates the unmerged extraction. The corners are typical (tt, 1.2 V, 27 C, vddhv 3.3 V), slow (ss, 1.08 V, 0 C, 3.0 V, passives wcs) and fast (ff, 1.32 V, 85 C, 3.6 V, passives bcs). The channel decks (`channel_k10`, `channel_k20`, `hv_absent`) run at ngspice's default trtol of 7 (`set xtrtol=7`) with the time step capped at 0.2 ns, and `channel_k10` and `hv_absent` at `reltol=5e-4`; their searches end on the same trim codes as the earlier whole CI run at trtol 1, and their delays differ from that run's by -0.05 to +0.005 ns at K = 10 and by -0.17 to -0.07 ns at K = 20 (codes 0 and 50); the trtol-1 runs of `channel_k10` in `doc/crossings.rst`, made on this version, end on the same trim codes with delays 0.004 to 0.05 ns longer (`doc/design_notes.rst`).
+The figures below come from one whole CI run of `.ci/run` on a clean clone of commit ccd3ed6 on this machine (8 cores, 44.3 minutes of wall time), in which `signoff run signoff/phonoramp.toml` ran every bench at every corner with the controller co-simulated through d_cosim and Verilator, and ended SIGNOFF OPEN with only `active_current` open (50 of 51 rows, and the three planted faults caught); `signoff run signoff/trim_dac.toml` ended SIGNOFF PASS. The commits after it change documents, the outside-CI mismatch script `model/montecarlo.py` and one unit test. Every cell is simulated from its schematic except the trim DAC, which the channel benches simulate as its drawn layout's extraction with each bit's units merged by Magic (`build/layout/trim_dac_merged.spice`); `signoff/trim_dac.toml` simulates the unmerged extraction. The corners are typical (tt, 1.2 V, 27 C, vddhv 3.3 V), slow (ss, 1.08 V, 0 C, 3.0 V, passives wcs) and fast (ff, 1.32 V, 85 C, 3.6 V, passives bcs). The channel decks (`channel_k10`, `channel_k20`, `hv_absent`) run at ngspice's default trtol of 7 (`set xtrtol=7`) with the time step capped at 0.2 ns, and `channel_k10` and `hv_absent` at `reltol=5e-4`; their searches end on the same trim codes as the earlier whole CI run at trtol 1, and their delays differ from that run's by -0.05 to +0.005 ns at K = 10 and by -0.17 to -0.07 ns at K = 20 (codes 0 and 50); the trtol-1 runs of `channel_k10` in `doc/crossings.rst`, made on this version, end on the same trim codes with delays 0.004 to 0.05 ns longer (`doc/design_notes.rst`).
 
 | figure | bench | typical | slow | fast | limit |
 |---|---|---|---|---|---|
@@ -46,7 +46,7 @@ The figures below come from one whole CI run of `.ci/run` on a clean clone of th
 
 All figures in the table are from the schematics with the merged DAC extraction, except `dac_steps`, which is the unmerged extraction. `dac_settle_mismatch` holds the DAC current within 0.0013 % on all 20 seeds at slow. The `active` bench, with the controller as its synthesised netlist of kit cells at transistor level and an estimated wire load of 1.5 fF for each cell pin on a net (51 fF on the search clock), needs about 90 minutes of CPU and is stopped at its 5-minute limit in CI; the attempts to make it fit are listed in `signoff/pending`. The corner crossings of `make crossings` are in `doc/crossings.rst`. Every open item is in `signoff/pending`.
 
-The `model` bench fits the Python model under `model/` from block simulations at each corner (the trim DAC's bit currents, the string's taps, the comparator's trip points and latency against slope, LAUNCH to the ramp's release, the output stage and `.noise`), runs the wake-up search on it, and runs the analog path once on transistors with the search in the deck to compare delay(63) - delay(0). Its own jitter estimate reads 137, 122 and 163 ps, each contribution named in `doc/datasheet.rst`.
+The `model` bench fits the Python model under `model/` from block simulations at each corner (the trim DAC's bit currents, the string's taps, the comparator's trip points and latency against slope, LAUNCH to the ramp's release, the output stage and `.noise`), runs the wake-up search on it, and runs the analog path once on transistors with the search in the deck to compare delay(63) - delay(0). Its own jitter estimate reads 137, 122 and 163 ps, each contribution named in `doc/datasheet.rst`. Under mismatch (`make model-mismatch`, outside CI, on the model and mismatch runs of the same CI run) 1000 model channels give a sigma of delay(32) - delay(0) of 0.35 ns at typical against the transistors' 0.48 ns (`doc/model_mismatch.txt`).
 
 ### Controller flow
 
@@ -60,24 +60,26 @@ The trim DAC is drawn by `layout/trim_dac.tcl` in Magic: 352 units (97 always on
 
 ### Bench times
 
-Seconds of wall time for each ngspice run in the same CI run, eight runs side by side.
+Seconds of wall time for each run in the same CI run, eight runs side by side.
 
 | bench | runs | longest run | all runs |
 |---|---|---|---|
-| channel_k10 | 3 corners | 999 s | 2,921 s |
-| channel_k20 | 3 corners | 1,073 s | 3,122 s |
-| hv_absent | 3 corners | 523 s | 1,540 s |
+| channel_k10 | 3 corners | 1,158 s | 3,410 s |
+| channel_k20 | 3 corners | 1,215 s | 3,560 s |
+| hv_absent | 3 corners | 545 s | 1,580 s |
 | active | typical | stopped at 300 s | 300 s |
-| mismatch | 20 samples at typical | 129 s | 2,304 s |
-| sweep | 8 parts at typical | 228 s | 1,785 s |
-| sleep | fast | 396 s | 396 s |
-| jitter | 3 corners | 197 s | 580 s |
-| offset | fast | 105 s | 105 s |
-| trim_dac_dc | 3 corners and 20 samples at slow | 50 s | 1,015 s |
-| comparator_cm | 3 corners | 40 s | 118 s |
-| dac_steps | 20 samples at 3 corners | 22 s | 950 s |
+| mismatch | 20 samples at typical | 140 s | 2,324 s |
+| sweep | 8 parts at typical | 237 s | 1,824 s |
+| model | 3 corners | 317 s | 836 s |
+| sleep | fast | 292 s | 292 s |
+| jitter | 3 corners | 220 s | 614 s |
+| offset | fast | 101 s | 101 s |
+| flow | once | 76 s | 76 s |
+| trim_dac_dc | 3 corners and 20 samples at slow | 48 s | 993 s |
+| comparator_cm | 3 corners | 40 s | 117 s |
+| dac_steps | 20 samples at 3 corners | 22 s | 854 s |
 
-The whole CI run took 35.0 minutes (`signoff run signoff/phonoramp.toml` 32 minutes, then `signoff/trim_dac.toml`). The channel runs take up to 1,073 s against their 40-minute limit.
+The whole CI run took 44.3 minutes: `signoff run signoff/phonoramp.toml` spent 35 minutes on its rows and 7 minutes on its three planted faults, then `signoff/trim_dac.toml` ran. The channel runs take up to 1,215 s against their 40-minute limit.
 
 ## Set-up
 
