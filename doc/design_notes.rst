@@ -279,3 +279,16 @@ ramp driven by a voltage source, so the comparator's kickback onto the ramp and
 the tap filter near the crossing are not in it. delay(63) − delay(0) still agrees
 within 0.07 % at every corner.
 
+
+**Mismatch sigmas three to four times too large.** The first mismatch model took
+each trim bit's and each string step's spread across seeds as it stood, so the
+bias mirrors' own mismatch, which moves every unit and every step of a seed
+together, read as a unit sigma of 15 % and a half-resistor sigma of 3.5 %. The
+search takes that common factor out, so each seed's bits are now taken against
+its always-on current and its steps against its mean step, which gives 5.8 % and
+0.86 % at typical.
+
+**Mismatch model 27 % low.** With those sigmas the model's sigma of
+delay(32) − delay(0) at typical is 0.35 ns against 0.48 ns over the 20
+transistor samples. The model has no mismatch of the comparator's latency or of
+its offset across common mode, and none in the launch and output cells.
