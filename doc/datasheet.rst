@@ -143,9 +143,9 @@ INL at code 32                              +0.071 LSB  +0.161 LSB  −0.135 LSB
 smallest step over 64 codes                 0.99 LSB                            0 or more    channel
 delay(63) − delay(0)                        118.81 ns   117.89 ns   119.88 ns                channel
 delay(63) − delay(0), model against channel +0.06 %     −0.04 %     −0.04 %     ±2 %         model
-largest |INL| over 64 codes, K = 10         0.006 LSB   0.001 LSB   0.064 LSB   1 LSB        model
-largest |INL| over 64 codes, K = 20         0.007 LSB   0.001 LSB   0.064 LSB   1 LSB        model
-largest |DNL|, K = 10                       0.003 LSB   0.001 LSB   0.006 LSB                model
+largest INL magnitude, 64 codes, K = 10     0.006 LSB   0.001 LSB   0.064 LSB   1 LSB        model
+largest INL magnitude, 64 codes, K = 20     0.007 LSB   0.001 LSB   0.064 LSB   1 LSB        model
+largest DNL magnitude, K = 10               0.003 LSB   0.001 LSB   0.006 LSB                model
 LSB (endpoint slope), K = 10                1.887 ns    1.871 ns    1.902 ns                 model
 LSB (endpoint slope), K = 20                3.852 ns    3.826 ns    3.868 ns                 model
 OUT pulse width                             45.4-47.1   45.5-48.0   44.6-46.6   40 to 50 ns  channel
@@ -191,8 +191,8 @@ trim DAC unit sigma, from the bit currents  5.8 %     6.4 %     5.0 %
 string half-resistor sigma                  0.86 %    0.87 %    0.86 %
 comparator offset sigma                     1.33 mV   1.28 mV   1.55 mV
 sigma of delay(32) − delay(0)               0.35 ns   0.31 ns   0.43 ns
-largest |INL| over 64 codes, median         0.04 LSB  0.04 LSB  0.08 LSB
-largest |INL| over 64 codes, worst of 1000  0.10 LSB  0.10 LSB  0.24 LSB
+largest INL magnitude, median               0.04 LSB  0.04 LSB  0.08 LSB
+largest INL magnitude, worst of 1000        0.10 LSB  0.10 LSB  0.24 LSB
 =========================================== ========= ========= =========
 
 The model's sigma of delay(32) − delay(0) at typical is 0.35 ns against the transistors' 0.48 ns,
@@ -280,17 +280,17 @@ The digital-to-time converter of "Integrated system-on-chip for plane-wave beamf
 ultrasound imaging" (chapter 5, its table of the converter's performance, measured on silicon) is
 the nearest published design. Its figures are measurements and ours are simulations.
 
-=========================== ======================================== =================================================
-parameter                   published converter (measured)           phonoramp (simulated)
-=========================== ======================================== =================================================
-resolution                  1 sign bit, 5 magnitude bits             6 bits
-LSB range                   2 to 4 ns                                1.89 to 3.85 ns (K = 10 to 20, model, typical)
-calibration                 calibrated delay element against a      trim search at every wake-up against clock edge
-                            calibration pulse, bias set by hand      K, code-50 error 0.12 to 0.45 % (channel)
-INL                         0.24 LSB                                 0.064 LSB over 64 codes (model, worst corner),
-                                                                     0.16 LSB at code 32 (channel, worst corner)
-DNL                         0.43 LSB                                 0.006 LSB (model), smallest step 0.99 LSB
-                                                                     (channel, typical)
-jitter                      0.78 ns at full range                    0.16 ns at code 63 (.noise estimate, fast)
-offset                      1.1 ns                                   code-0 delay 5.3 to 6.6 ns (channel)
-=========================== ======================================== =================================================
+=========================== ========================================== =================================================
+parameter                   published converter (measured)             phonoramp (simulated)
+=========================== ========================================== =================================================
+resolution                  1 sign bit, 5 magnitude bits               6 bits
+LSB range                   2 to 4 ns                                  1.89 to 3.85 ns (K = 10 to 20, model, typical)
+calibration                 calibrated delay element against a         trim search at every wake-up against clock edge
+                            calibration pulse, bias set by hand        K, code-50 error 0.12 to 0.45 % (channel)
+INL                         0.24 LSB                                   0.064 LSB over 64 codes (model, worst corner),
+                                                                       0.16 LSB at code 32 (channel, worst corner)
+DNL                         0.43 LSB                                   0.006 LSB (model), smallest step 0.99 LSB
+                                                                       (channel, typical)
+jitter                      0.78 ns at full range                      0.16 ns at code 63 (.noise estimate, fast)
+offset                      1.1 ns                                     code-0 delay 5.3 to 6.6 ns (channel)
+=========================== ========================================== =================================================
