@@ -12,7 +12,7 @@ The datasheet, with pins, the calibration sequence, electrical characteristics, 
 
 ## Results
 
-The figures below come from one whole CI run of `.ci/run` on a clean clone of commit ccd3ed6 on this machine (8 cores, 44.3 minutes of wall time), in which `signoff run signoff/phonoramp.toml` ran every bench at every corner with the controller co-simulated through d_cosim and Verilator, and ended SIGNOFF OPEN with only `active_current` open (50 of 51 rows, and the three planted faults caught); `signoff run signoff/trim_dac.toml` ended SIGNOFF PASS. The commits after it change documents, the outside-CI mismatch script `model/montecarlo.py` and one unit test. Every cell is simulated from its schematic except the trim DAC, which the channel benches simulate as its drawn layout's extraction with each bit's units merged by Magic (`build/layout/trim_dac_merged.spice`); `signoff/trim_dac.toml` simulates the unmerged extraction. The corners are typical (tt, 1.2 V, 27 C, vddhv 3.3 V), slow (ss, 1.08 V, 0 C, 3.0 V, passives wcs) and fast (ff, 1.32 V, 85 C, 3.6 V, passives bcs). The channel decks (`channel_k10`, `channel_k20`, `hv_absent`) run at ngspice's default trtol of 7 (`set xtrtol=7`) with the time step capped at 0.2 ns, and `channel_k10` and `hv_absent` at `reltol=5e-4`; their searches end on the same trim codes as the earlier whole CI run at trtol 1, and their delays differ from that run's by -0.05 to +0.005 ns at K = 10 and by -0.17 to -0.07 ns at K = 20 (codes 0 and 50); the trtol-1 runs of `channel_k10` in `doc/crossings.rst`, made on this version, end on the same trim codes with delays 0.004 to 0.05 ns longer (`doc/design_notes.rst`).
+The figures below come from one whole CI run of `.ci/run` on a clean clone of commit c243f4c on this machine (8 cores, 57.6 minutes of wall time), in which `signoff run signoff/phonoramp.toml` ran every bench at every corner with the controller co-simulated through d_cosim and Verilator, and ended SIGNOFF OPEN with only `active_current` open (50 of 51 rows, and the three planted faults caught); `signoff run signoff/trim_dac.toml` ended SIGNOFF PASS. Every figure in the table is the same, to the digits shown, as in the earlier whole CI run of commit ccd3ed6, from whose output `make datasheet-plots` and `make model-mismatch` made the datasheet's plots and `doc/model_mismatch.txt`. Every cell is simulated from its schematic except the trim DAC, which the channel benches simulate as its drawn layout's extraction with each bit's units merged by Magic (`build/layout/trim_dac_merged.spice`); `signoff/trim_dac.toml` simulates the unmerged extraction. The corners are typical (tt, 1.2 V, 27 C, vddhv 3.3 V), slow (ss, 1.08 V, 0 C, 3.0 V, passives wcs) and fast (ff, 1.32 V, 85 C, 3.6 V, passives bcs). The channel decks (`channel_k10`, `channel_k20`, `hv_absent`) run at ngspice's default trtol of 7 (`set xtrtol=7`) with the time step capped at 0.2 ns, and `channel_k10` and `hv_absent` at `reltol=5e-4`; their searches end on the same trim codes as the earlier whole CI run at trtol 1, and their delays differ from that run's by -0.05 to +0.005 ns at K = 10 and by -0.17 to -0.07 ns at K = 20 (codes 0 and 50); the trtol-1 runs of `channel_k10` in `doc/crossings.rst`, made on this version, end on the same trim codes with delays 0.004 to 0.05 ns longer (`doc/design_notes.rst`).
 
 | figure | bench | typical | slow | fast | limit |
 |---|---|---|---|---|---|
@@ -64,22 +64,22 @@ Seconds of wall time for each run in the same CI run, eight runs side by side.
 
 | bench | runs | longest run | all runs |
 |---|---|---|---|
-| channel_k10 | 3 corners | 1,158 s | 3,410 s |
-| channel_k20 | 3 corners | 1,215 s | 3,560 s |
-| hv_absent | 3 corners | 545 s | 1,580 s |
+| channel_k20 | 3 corners | 1,306 s | 3,751 s |
+| channel_k10 | 3 corners | 1,172 s | 3,421 s |
+| hv_absent | 3 corners | 979 s | 2,835 s |
+| sweep | 8 parts at typical | 372 s | 2,414 s |
+| sleep | fast | 359 s | 359 s |
+| jitter | 3 corners | 346 s | 965 s |
 | active | typical | stopped at 300 s | 300 s |
-| mismatch | 20 samples at typical | 140 s | 2,324 s |
-| sweep | 8 parts at typical | 237 s | 1,824 s |
-| model | 3 corners | 317 s | 836 s |
-| sleep | fast | 292 s | 292 s |
-| jitter | 3 corners | 220 s | 614 s |
-| offset | fast | 101 s | 101 s |
-| flow | once | 76 s | 76 s |
-| trim_dac_dc | 3 corners and 20 samples at slow | 48 s | 993 s |
-| comparator_cm | 3 corners | 40 s | 117 s |
-| dac_steps | 20 samples at 3 corners | 22 s | 854 s |
+| model | 3 corners | 246 s | 693 s |
+| offset | fast | 208 s | 208 s |
+| mismatch | 20 samples at typical | 164 s | 2,777 s |
+| flow | once | 97 s | 97 s |
+| trim_dac_dc | 3 corners and 20 samples at slow | 76 s | 1,464 s |
+| comparator_cm | 3 corners | 70 s | 197 s |
+| dac_steps | 20 samples at 3 corners | 26 s | 1,088 s |
 
-The whole CI run took 44.3 minutes: `signoff run signoff/phonoramp.toml` spent 35 minutes on its rows and 7 minutes on its three planted faults, then `signoff/trim_dac.toml` ran. The channel runs take up to 1,215 s against their 40-minute limit.
+The whole CI run took 57.6 minutes: `signoff run signoff/phonoramp.toml` spent 45 minutes on its rows and 10 minutes on its three planted faults (the string fault reruns `model` at three corners, two at a time), then `signoff/trim_dac.toml` ran. The channel runs take up to 1,306 s against their 40-minute limit. The whole CI run of ccd3ed6, with the same decks, took 44.3 minutes: there the longest hv_absent run took 545 s and the longest sweep part 237 s, against 979 s and 372 s here, while model took 317 s against 246 s here. The same ngspice runs vary this much in time from one run to the next on this machine, so the 60-minute bound is met with little margin and the 30-minute aim is missed.
 
 ## Set-up
 
