@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from model import extract, fit, noise, steering
-from model.channel import CODES
+from model.channel import dac_current
 
 DECKS = Path("benches/model")
 COMPARATOR_SLOPES = (1.0e6, 2.0e6, 4.0e6)
@@ -71,7 +71,7 @@ class Runner:
 def block_model(runner):
     dc = fit.blocks_dc(fit.read_figures(runner.run("blocks_dc"), fit.dc_names()))
 
-    reference = dc["dac_base"] + sum(dc["dac_bits"][bit] for bit in range(8) if fit.REFERENCE_TRIM >> bit & 1)
+    reference = dac_current(dc["dac_base"], dc["dac_bits"], fit.REFERENCE_TRIM)
     runner.run("launch_ramp", {"trim": fit.REFERENCE_TRIM})
     ramp = fit.launch_ramp(runner.table("launch_ramp.txt", ["v(launch)", "v(release)", "v(ramp)"]),
                            runner.vdd, reference)

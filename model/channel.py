@@ -8,6 +8,11 @@ CODES = 64
 TRIM_BITS = 8
 
 
+def dac_current(base, bits, trim):
+    """The trim DAC's current: its always-on units and every bit that the code sets."""
+    return base + float(np.dot([(int(trim) >> bit) & 1 for bit in range(TRIM_BITS)], bits))
+
+
 @dataclass
 class Channel:
     """Delay of the channel from LAUNCH to OUT, built from its blocks.
@@ -31,8 +36,7 @@ class Channel:
 
     # trim DAC
     def dac_current(self, trim):
-        bits = [(int(trim) >> bit) & 1 for bit in range(TRIM_BITS)]
-        return self.dac_base + float(np.dot(bits, self.dac_bits))
+        return dac_current(self.dac_base, self.dac_bits, trim)
 
     # ramp
     def ramp_time(self, level, trim):

@@ -48,6 +48,14 @@ module phonoramp_ctrl (
 
     assign search_on = !rst_n || (state != DONE && state != LIMIT);
 
+    // the hold ends at a limit when the result is 0 or 255, and otherwise enters DONE after
+    // HOLD_CYCLES; the launch machine below arms on that same edge
+    logic at_limit;
+    logic done_next;
+
+    assign at_limit  = result == 8'h00 || result == 8'hff;
+    assign done_next = state == HOLD && !at_limit && count == 8'(HOLD_CYCLES);
+
     always_ff @(posedge search_clk or negedge rst_n)
         if (!rst_n) begin
             state     <= WAKE;
@@ -90,10 +98,9 @@ module phonoramp_ctrl (
                             state     <= SETTLE;
                         end
                     end
-                HOLD: begin
-                    if (result == 8'h00 || result == 8'hff) state <= LIMIT;
-                    else if (count == 8'(HOLD_CYCLES)) state <= DONE;
-                end
+                HOLD:
+                    if (at_limit) state <= LIMIT;
+                    else if (done_next) state <= DONE;
                 default: count <= count;
             endcase
             if (state == WAKE && count == 8'(WAKE_CYCLES - 1)) result[7] <= 1'b1;
@@ -117,12 +124,8 @@ module phonoramp_ctrl (
     logic       cut_request;
     logic       cut;
 
-    // the arm rises on the edge at which the search enters DONE, with READY, so that a LAUNCH
-    // in the first period after READY is not lost
-    logic done_next;
-
-    assign done_next = state == HOLD && count == 8'(HOLD_CYCLES) && result != 8'h00 && result != 8'hff;
-
+    // the arm rises on the edge at which the search enters DONE (done_next), with READY, so
+    // that a LAUNCH in the first period after READY is not lost
     // Fire is sampled on both clock edges, and the pulse ends on the eighth edge after the
     // first sample that saw it, which puts fire 40 to 45 ns ahead of the ending edge.
     // fire_fall_q and fire_r change on the falling edge and are read here on the rising one.

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model import extract, fit, montecarlo, noise, steering
-from model.channel import CLOCK_PERIOD, Channel
+from model.channel import CLOCK_PERIOD, Channel, dac_current
 
 CAPACITANCE = 2e-12
 UNIT = 23e-9
@@ -35,6 +35,15 @@ def test_delay_follows_the_equation():
     expected = 0.4e-9 + CAPACITANCE * (32 + 1.5) * STEP / current + 2e-9 + 0.7e-9
     assert channel.delay(32, trim) == pytest.approx(expected, rel=1e-9)
     assert channel.slope(0.1, trim) == pytest.approx(current / CAPACITANCE, rel=1e-6)
+
+
+def test_dac_current_adds_each_set_bit_once():
+    bits = np.array([1.0, 2.1, 4.3, 7.9, 16.2, 31.7, 64.4, 127.5])
+    assert dac_current(83.0, bits, 0) == 83.0
+    assert dac_current(83.0, bits, 1) == pytest.approx(84.0)
+    assert dac_current(83.0, bits, 128) == pytest.approx(210.5)
+    assert dac_current(83.0, bits, 0b10100101) == pytest.approx(83.0 + 1.0 + 4.3 + 31.7 + 127.5)
+    assert dac_current(83.0, bits, 255) == pytest.approx(83.0 + bits.sum())
 
 
 def test_offset_moves_the_crossing_later_when_positive():
