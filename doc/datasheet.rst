@@ -45,7 +45,10 @@ Every figure names the run that made it and what it simulates:
   one transistor channel.
 * **Mismatch model**: ``make model-mismatch``'s model step on that run's model and mismatch
   folders, written to ``doc/model_mismatch.txt``.
-* **Flow**: the ``flow`` bench in the same run.
+* **Flow**: the ``flow`` bench in the whole sign-off run of commit 507a5cf, whose controller is the
+  same logic as ccd3ed6's (the two RTL versions proven equivalent by Yosys's ``equiv_induct``) in a
+  synthesis ten cells smaller. Every channel and model figure of that run is the same as
+  ccd3ed6's to the digits shown here.
 
 The corners are typical (tt, 1.2 V, 27 C, vddhv 3.3 V), slow (ss, 1.08 V, 0 C, 3.0 V, passives
 wcs) and fast (ff, 1.32 V, 85 C, 3.6 V, passives bcs).
@@ -269,9 +272,9 @@ Controller
 
 The controller is synthesised to sg13g2_stdcell by Yosys and routed by the kit's stock OpenROAD
 flow from that same netlist. Timed on the routed database at the kit's slow (1.08 V, 125 C) and
-fast (1.32 V, −40 C) Liberty, each with a 5 % derate, the worst setup slack is 3.16 ns, the worst
-hold slack 0.13 ns, and routing leaves no violation (flow). It holds 324 cells in a die of
-18,875 um².
+fast (1.32 V, −40 C) Liberty, each with a 5 % derate, the worst setup slack is 3.16 ns (slow), the
+worst hold slack 0.094 ns (fast), and routing leaves no violation. It holds 314 cells in a die of
+18,606 um².
 
 Comparison with a published converter
 -------------------------------------

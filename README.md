@@ -12,7 +12,7 @@ The datasheet, with pins, the calibration sequence, electrical characteristics, 
 
 ## Results
 
-The figures below come from one whole CI run of `.ci/run` on a clean clone of commit c243f4c on this machine (8 cores, 57.6 minutes of wall time), in which `signoff run signoff/phonoramp.toml` ran every bench at every corner with the controller co-simulated through d_cosim and Verilator, and ended SIGNOFF OPEN with only `active_current` open (50 of 51 rows, and the three planted faults caught); `signoff run signoff/trim_dac.toml` ended SIGNOFF PASS. Every figure in the table is the same, to the digits shown, as in the earlier whole CI run of commit ccd3ed6, from whose output `make datasheet-plots` and `make model-mismatch` made the datasheet's plots and `doc/model_mismatch.txt`. Every cell is simulated from its schematic except the trim DAC, which the channel benches simulate as its drawn layout's extraction with each bit's units merged by Magic (`build/layout/trim_dac_merged.spice`); `signoff/trim_dac.toml` simulates the unmerged extraction. The corners are typical (tt, 1.2 V, 27 C, vddhv 3.3 V), slow (ss, 1.08 V, 0 C, 3.0 V, passives wcs) and fast (ff, 1.32 V, 85 C, 3.6 V, passives bcs). The channel decks (`channel_k10`, `channel_k20`, `hv_absent`) run at ngspice's default trtol of 7 (`set xtrtol=7`) with the time step capped at 0.2 ns, and `channel_k10` and `hv_absent` at `reltol=5e-4`; their searches end on the same trim codes as the earlier whole CI run at trtol 1, and their delays differ from that run's by -0.05 to +0.005 ns at K = 10 and by -0.17 to -0.07 ns at K = 20 (codes 0 and 50); the trtol-1 runs of `channel_k10` in `doc/crossings.rst`, made on this version, end on the same trim codes with delays 0.004 to 0.05 ns longer (`doc/design_notes.rst`).
+The figures below come from one whole CI run of `.ci/run` on a clean clone of commit 507a5cf on this machine (8 cores, 45.5 minutes of wall time), in which `signoff run signoff/phonoramp.toml` ran every bench at every corner with the controller co-simulated through d_cosim and Verilator, and ended SIGNOFF OPEN with only `active_current` open (50 of 51 rows, and the three planted faults caught); `signoff run signoff/trim_dac.toml` ended SIGNOFF PASS. Every figure in the table is the same, to the digits shown, as in the earlier whole CI run of commit ccd3ed6, from whose output `make datasheet-plots` and `make model-mismatch` made the datasheet's plots and `doc/model_mismatch.txt`. Every cell is simulated from its schematic except the trim DAC, which the channel benches simulate as its drawn layout's extraction with each bit's units merged by Magic (`build/layout/trim_dac_merged.spice`); `signoff/trim_dac.toml` simulates the unmerged extraction. The corners are typical (tt, 1.2 V, 27 C, vddhv 3.3 V), slow (ss, 1.08 V, 0 C, 3.0 V, passives wcs) and fast (ff, 1.32 V, 85 C, 3.6 V, passives bcs). The channel decks (`channel_k10`, `channel_k20`, `hv_absent`) run at ngspice's default trtol of 7 (`set xtrtol=7`) with the time step capped at 0.2 ns, and `channel_k10` and `hv_absent` at `reltol=5e-4`; their searches end on the same trim codes as the earlier whole CI run at trtol 1, and their delays differ from that run's by -0.05 to +0.005 ns at K = 10 and by -0.17 to -0.07 ns at K = 20 (codes 0 and 50); the trtol-1 runs of `channel_k10` in `doc/crossings.rst`, made on this version, end on the same trim codes with delays 0.004 to 0.05 ns longer (`doc/design_notes.rst`).
 
 | figure | bench | typical | slow | fast | limit |
 |---|---|---|---|---|---|
@@ -50,7 +50,7 @@ The `model` bench fits the Python model under `model/` from block simulations at
 
 ### Controller flow
 
-`make flow` (`flow/run_flow.py`) takes the synthesised controller, the same netlist that `active` simulates, through the kit's stock OpenROAD flow and times the routed block at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, each with a 5 % derate. Worst setup slack 3.16 ns, worst hold slack 0.13 ns, no routing violation; 324 cells in a die of 18,875 um² (4,776 um² of cells).
+`make flow` (`flow/run_flow.py`) takes the synthesised controller, the same netlist that `active` simulates, through the kit's stock OpenROAD flow and times the routed block at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, each with a 5 % derate. In the same CI run: worst setup slack 3.16 ns (slow), worst hold slack 0.094 ns (fast), no routing violation; 314 cells in a die of 18,606 um² (4,746 um² of cells).
 
 ### Drawn trim DAC
 
@@ -64,22 +64,22 @@ Seconds of wall time for each run in the same CI run, eight runs side by side.
 
 | bench | runs | longest run | all runs |
 |---|---|---|---|
-| channel_k20 | 3 corners | 1,306 s | 3,751 s |
-| channel_k10 | 3 corners | 1,172 s | 3,421 s |
-| hv_absent | 3 corners | 979 s | 2,835 s |
-| sweep | 8 parts at typical | 372 s | 2,414 s |
-| sleep | fast | 359 s | 359 s |
-| jitter | 3 corners | 346 s | 965 s |
+| channel_k20 | 3 corners | 1,175 s | 3,450 s |
+| channel_k10 | 3 corners | 1,087 s | 3,203 s |
+| hv_absent | 3 corners | 601 s | 1,773 s |
+| sleep | fast | 335 s | 335 s |
 | active | typical | stopped at 300 s | 300 s |
-| model | 3 corners | 246 s | 693 s |
-| offset | fast | 208 s | 208 s |
-| mismatch | 20 samples at typical | 164 s | 2,777 s |
-| flow | once | 97 s | 97 s |
-| trim_dac_dc | 3 corners and 20 samples at slow | 76 s | 1,464 s |
-| comparator_cm | 3 corners | 70 s | 197 s |
-| dac_steps | 20 samples at 3 corners | 26 s | 1,088 s |
+| sweep | 8 parts at typical | 257 s | 1,967 s |
+| jitter | 3 corners | 251 s | 716 s |
+| model | 3 corners | 243 s | 681 s |
+| mismatch | 20 samples at typical | 134 s | 2,524 s |
+| offset | fast | 112 s | 112 s |
+| flow | once | 85 s | 85 s |
+| trim_dac_dc | 3 corners and 20 samples at slow | 54 s | 1,110 s |
+| comparator_cm | 3 corners | 42 s | 123 s |
+| dac_steps | 20 samples at 3 corners | 20 s | 890 s |
 
-The whole CI run took 57.6 minutes: `signoff run signoff/phonoramp.toml` spent 45 minutes on its rows and 10 minutes on its three planted faults (the string fault reruns `model` at three corners, two at a time), then `signoff/trim_dac.toml` ran. The channel runs take up to 1,306 s against their 40-minute limit. The whole CI run of ccd3ed6, with the same decks, took 44.3 minutes: there the longest hv_absent run took 545 s and the longest sweep part 237 s, against 979 s and 372 s here, while model took 317 s against 246 s here. The same ngspice runs vary this much in time from one run to the next on this machine, so the 60-minute bound is met with little margin and the 30-minute aim is missed.
+The whole CI run took 45.5 minutes: `signoff run signoff/phonoramp.toml` spent 36 minutes on its rows and 7 minutes on its three planted faults (the string fault reruns `model` at three corners, two at a time), then `signoff/trim_dac.toml` ran. The channel runs take up to 1,175 s against their 40-minute limit. The same ngspice runs vary in time from one CI run to the next on this machine: the whole run of c243f4c, with the same decks, took 57.6 minutes, its longest hv_absent run 979 s and its longest sweep part 372 s. The 60-minute bound is met with little margin on a slow day, and the 30-minute aim is missed.
 
 ## Set-up
 
