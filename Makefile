@@ -4,15 +4,27 @@
 PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-PYTHON ?= python3
+# Python for the model, the tests and the command benches: a virtual environment on Debian's
+# own python3, which refuses pip outside one; its packages come from the system where present
+SYSTEM_PYTHON ?= /usr/bin/python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CELLS := bias trim_dac ramp string_dac comparator level_shifter pulser_input
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 RTL := rtl/phonoramp_ctrl.sv rtl/phonoramp_clock_gate.sv
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all cells rtl synth layout logic test channel crossings clean
+.PHONY: all cells rtl synth layout logic test channel crossings clean python
 
-all: cells rtl synth layout
+all: python cells rtl synth layout
+
+python: $(VENV)/ready
+
+$(VENV)/ready:
+	$(SYSTEM_PYTHON) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install -q numpy pytest
+	touch $@
 
 cells: $(CELL_NETLISTS)
 
@@ -40,7 +52,7 @@ build/synth/phonoramp_ctrl.v: $(RTL) flow/synth.tcl
 # clock net, on every flip-flop, carries the most; an estimate, not an extraction
 WIRE_FF_PER_PIN := 1.5
 
-build/synth/phonoramp_ctrl.spice: build/synth/phonoramp_ctrl.v flow/netlist_spice.py netlist/ctrl_cosim.spice Makefile
+build/synth/phonoramp_ctrl.spice: build/synth/phonoramp_ctrl.v flow/netlist_spice.py netlist/ctrl_cosim.spice Makefile | $(VENV)/ready
 	$(PYTHON) flow/netlist_spice.py $< --kit $(KIT_CELLS) --like netlist/ctrl_cosim.spice --wire-ff-per-pin $(WIRE_FF_PER_PIN) -o $@
 
 layout: build/layout/trim_dac.gds
@@ -61,7 +73,7 @@ crossings: all
 
 # the synthesised controller through the kit's OpenROAD flow, in build/flow
 .PHONY: flow
-flow: build/synth/phonoramp_ctrl.v
+flow: build/synth/phonoramp_ctrl.v | $(VENV)/ready
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) flow/run_flow.py
 
 # outside CI: the model bench at each corner, then 1000 model channels a corner under
