@@ -44,6 +44,7 @@ module logic_tb;
 
     real  scale_ns = 440.0;
     real  latency_ns = 3.0;
+    real  return_ns = 0.0;
     logic launch_q = 1'b0;
     logic cal_q = 1'b0;
     logic release_ramp;
@@ -81,7 +82,10 @@ module logic_tb;
             @(negedge release_ramp);
         join_any
         disable crossing;
-        if (fire) fire_fell_at = $realtime;
+        if (fire) begin
+            if (return_ns > 0.0) #(return_ns);
+            fire_fell_at = $realtime;
+        end
         fire = 1'b0;
     end
 
@@ -133,6 +137,21 @@ module logic_tb;
 
     always @(posedge launch_q) launches_taken++;
     always @(posedge out) out_edges++;
+
+    // rising edges of the controller's clock since ENABLE rose, and when READY and arm rose
+    int  edges_since_enable = 0;
+    int  ready_edge = 0;
+    real ready_rose_at = -1.0;
+    real arm_rose_at = -1.0;
+
+    always @(posedge gclk) edges_since_enable++;
+
+    always @(posedge ready) begin
+        ready_edge = edges_since_enable;
+        ready_rose_at = $realtime;
+    end
+
+    always @(posedge arm) arm_rose_at = $realtime;
 
     // state encodings of phonoramp_ctrl, read through the hierarchy
     localparam int WAKE = 0, SETTLE = 1, RAMP = 2, HOLD = 3, DONE = 4, LIMIT = 5;
@@ -218,6 +237,10 @@ module logic_tb;
         k = k_value[4:0];
         #(13.0);
         enable = 1'b1;
+        edges_since_enable = 0;
+        ready_edge = 0;
+        ready_rose_at = -1.0;
+        arm_rose_at = -1.0;
         restore_rail();
         enabled_ns = $realtime;
         @(posedge rst_n);
@@ -288,6 +311,42 @@ module logic_tb;
             #(100);
             check_pulse($sformatf(", launch %0.2f ns after the rising edge%s", 0.25 + 0.5 * step, when));
         end
+    endtask
+
+    // READY on the edge that the hold count gives, 2 + 140 + 8 (K + 6) + 33 from ENABLE, and
+    // the arm rising on that same edge
+    task automatic check_ready_edge(input int k_value);
+        real ready_ns;
+        int  nominal;
+        nominal = 2 + 140 + 8 * (clamped(k_value) + 6) + 33;
+        wake_and_calibrate(k_value, ready_ns);
+        #(1);
+        check(ready && ready_edge == nominal,
+              $sformatf("READY on edge %0d, expected %0d at K = %0d", ready_edge, nominal, k_value));
+        check(ready && arm && arm_rose_at == ready_rose_at,
+              $sformatf("arm %b 1 ns after READY rose at K = %0d, expected high from the same edge", arm, k_value));
+    endtask
+
+    // A code-0 launch timed so that fire rises the given time after an edge, and is first seen
+    // by the next edge of the other kind. The pulse ends 40 to 45 ns after fire only on the
+    // right edge, so OUT keeps within 40 to 50 ns with a return of up to 5 ns from that edge.
+    task automatic launch_behind_edge(input bit falling, input real after);
+        real   width;
+        string edge_name;
+        if (falling) begin
+            @(negedge gclk);
+            edge_name = "falling";
+        end else begin
+            @(posedge gclk);
+            edge_name = "rising";
+        end
+        #(20.0 + after - CLOCK_CQ - delay_ns(trim, tap)) launch = 1'b1;
+        #(5) launch = 1'b0;
+        #(120);
+        width = fire_fell_at - fire_rose_at;
+        check(fire_rose_at > $realtime - 120.0 && width > 40.0 && width < 50.0,
+              $sformatf("OUT pulse %0.2f ns, fire %0.1f ns after a %s edge with a return of %0.1f ns",
+                        width, after, edge_name, return_ns));
     endtask
 
     task automatic power_down();
@@ -365,6 +424,8 @@ module logic_tb;
     int    deciding;
     int    k_value;
     string label;
+    real   return_options[2] = '{0.5, 4.5};
+    real   after_options[3] = '{0.1, 2.5, 4.9};
 
     initial begin
         // ENABLE comes up low from unknown, as at power-up
@@ -372,6 +433,22 @@ module logic_tb;
         #(0.5);
         check_reset_outputs("at power-up");
         #(40);
+
+        // READY at its nominal edge with the arm, and the pulse's ending edge for fire first
+        // seen on either edge
+        check_ready_edge(20);
+        power_down();
+        check_ready_edge(10);
+        code = 6'd0;
+        #(400);
+        foreach (return_options[option]) begin
+            return_ns = return_options[option];
+            for (int falling = 0; falling <= 1; falling++)
+                foreach (after_options[index])
+                    launch_behind_edge(falling, after_options[index]);
+        end
+        return_ns = 0.0;
+        power_down();
 
         // search at K = 10, with a LAUNCH during calibration
         fork

@@ -22,6 +22,9 @@ export MAKE_TRACKS = $(FLOW_SOURCES)/tracks.tcl
 # clock tree
 # Liberty allows a fanout of 8, which binds the tree's leaves as well.
 export CTS_CLUSTER_SIZE = 8
+# Each gated group is a tree of its own with 8 to 25 sinks, so small buffers carry it and draw
+# far less of the controller's current than the default sg13g2_buf_4 and sg13g2_buf_8.
+export CTS_BUF_LIST = sg13g2_buf_1 sg13g2_buf_2
 export CTS_BUF_DISTANCE = 100
 
 # route

@@ -10,9 +10,11 @@ set_load 0.022 [get_ports clk]
 set_clock_uncertainty -setup 0.1 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
-# The search clock gate is an sg13g2_lgcp_1, which Liberty marks as an integrated clock gate.
-# The clock passes its CLK to GCLK arc and its GATE pin carries setup and hold checks, so no
-# generated clock is declared on it.
+# Every clock gate is an sg13g2_lgcp_1, which Liberty marks as an integrated clock gate. The
+# clock passes its CLK to GCLK arc and its GATE pin carries setup and hold checks, so no
+# generated clock is declared on it. The gate of the falling-edge flops sits behind an inverter,
+# so its GATE is checked against the falling edge of clk, half a period after the rising-edge
+# registers that drive it.
 
 # derate
 set_timing_derate -early 0.95
