@@ -142,6 +142,23 @@ OUT. The extended logic bench found it (``LAUNCH 2 ns after READY rises is
 taken``). The launch machine now leaves OFF on the same edge as the search enters
 DONE, so the arm rises with READY and READY's own timing is unchanged.
 
+**Co-simulated controller never reset behind its clock gates.** With a gate on
+each register group, the Verilator model, which starts with ``rst_n`` already
+low and never sees it fall, ran its reset branch only on clock edges, and the
+gates let none through. ``bit_index`` started at 0 and the search went to the
+hold after one trial with trim 128. Every gate's enable now includes ``!rst_n``,
+so the synchroniser's edges reach every group while the reset is held. The
+case was shown by an Icarus and Verilator harness of the co-simulation wrapper
+run outside signoff.
+
+**Clock tree of large buffers.** The flow's clock tree synthesis built each
+gated group's tree from ``sg13g2_buf_4`` and ``sg13g2_buf_8`` to drive 3 to 23
+sinks, about 36 fJ per cycle each by the typical Liberty. The tree is now built
+from ``sg13g2_buf_1`` and ``sg13g2_buf_2`` (``CTS_BUF_LIST``). By OpenROAD's
+``report_power`` at the typical Liberty with the flow's SPEF and switching
+activity from an Icarus run of the routed netlist, the wake draws 130 uA in
+place of 146 uA, and timing is still met.
+
 Supplies
 --------
 
