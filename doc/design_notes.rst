@@ -227,6 +227,27 @@ breakpoints, but the channel run stopped on 'timestep too small' 110 ns after
 ENABLE, and with ``reltol=1e-4`` it ran 2.5 times slower than the pulse clock.
 The pulse clock stays.
 
+**Where a channel run spends its time.** With ``.option acct`` on the first
+1.225 us of ``channel_k10`` at typical (the supply order and 300 ns after
+ENABLE, ngspice outside signoff, one thread), the 0.2 ns cap gave 9,374 time
+points and 26,729 Newton iterations in 182 s, of which the matrix load took
+85 %. Without the cap the same window took 4,836 points, 16,494 iterations and
+120 s. The cap sets a floor of 50 points per clock period, and each of the
+pulse clock's edges is a breakpoint after which ngspice cuts the next step to a
+tenth, so the edges add about 26 points per period.
+
+**Smooth clock and a step limit only while the comparator can switch.** Two
+ways to keep the 0.2 ns cap away from the phases where no sampler can see a
+comparator edge were tried on ``channel_k10`` at typical, and neither is kept.
+A clock of ``vdd/2·(1 + tanh(A·sin(2π·100 MHz·t)))`` has no breakpoints and
+took 1,930 points on the window above without the cap, but the whole run
+stopped on 'timestep too small' at 0.950 us, and at 1.010 us with a limiter. The
+pulse clock with no global cap and an XSPICE source that sets a breakpoint
+every 0.2 ns while ``release`` or ``fire_raw`` is above 0.1 V (temporary
+breakpoints do not cut the step to a tenth) stopped on 'timestep too small' at
+3.288 us, and was no faster up to there (745 s). The channel decks keep the
+pulse clock and the 0.2 ns cap.
+
 **Synthesised controller at transistor level.** The controller synthesised onto
 kit cells adds about 2,400 transistors to the channel's 700. It stops on
 'timestep too small' at the default ``reltol`` and needs ``reltol=1e-4``, and

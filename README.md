@@ -88,7 +88,9 @@ make channel    # builds the cells, the controller library, the synthesised cont
 make test       # unit tests, the controller bench and signoff run on every configuration in signoff/
 ```
 
-`make model-mismatch` (outside CI) runs the model bench at each corner and 1000 model channels a corner under mismatch, against the transistor samples of the last whole sign-off run, and writes `doc/model_mismatch.txt`. `make datasheet-plots` draws the datasheet's plots from the last whole sign-off run; it needs matplotlib (`python3 -m pip install matplotlib`).
+Python runs in a virtual environment, `build/venv`, made by `make python` from Debian's `/usr/bin/python3` with its system packages (NumPy and pytest from `python3-numpy` and `python3-pytest`), so `make` needs no `pip install` where Debian's Python refuses one. `.ci/run` installs `make`, `g++`, `python3`, `python3-venv`, `python3-numpy` and `python3-pytest` with apt, then calls `make test`. It passes with an empty HOME.
+
+`make model-mismatch` (outside CI) runs the model bench at each corner and 1000 model channels a corner under mismatch, against the transistor samples of the last whole sign-off run, and writes `doc/model_mismatch.txt`. `make datasheet-plots` draws the datasheet's plots from the last whole sign-off run; it needs matplotlib (`build/venv/bin/python3 -m pip install matplotlib`, or Debian's `python3-matplotlib`).
 
 `make crossings` (outside CI) runs the block benches at the corners that cross the sign-off set, and the channel with IREF at 8 and 12 uA and at every corner at trtol 1 (`-D xtrtol=1`), and writes `doc/crossings.rst`.
 
