@@ -167,10 +167,8 @@ bow (the tap filter's coupling and the comparator's kickback onto the ramp) is o
 The model's figure is the one the specification holds to 1 LSB, and the transistor figures are
 shown beside it for that reason.
 
-Core supply current while calibrating and launching is not shown by a CI run. The ``active``
-bench, with the controller as its synthesised netlist at transistor level, needs about 90 minutes
-of CPU and is stopped at its 5-minute limit. An earlier controller drew 0.256 mA at typical in one
-run outside CI (limit 0.35 mA).
+Core supply current while calibrating and launching (limit 0.35 mA at typical) has no figure
+from this design yet.
 
 .. image:: delay_code.png
 
