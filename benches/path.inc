@@ -70,7 +70,11 @@ xsampler_fall sampled_fall sampled_fall_bar 0 fire_raw vdd vdd 0 sg13g2_dfrbp_1
 * Crossings came out 0.4 ns early at the default trtol of 7 with 1 ns steps. The
 * whole channel runs at trtol 1, which XSPICE sets, so the path does the same. At
 * the default reltol one mismatch sample stopped on 'timestep too small' in a bus
-* buffer.
+* buffer, and at 5e-4 mismatch sample 10 still does.
 .option trtol=1 reltol=1e-4
-.param t_stop={t_launch + (out_on ? 10n + 15n*k : 5n + 10n*k)}
+
+* A trial stops 1 ns past its window, because a later fire keeps the bit just as no
+* fire does. A launch stops 15 ns and 10 % past the nominal delay of its code, which is
+* more than 10 ns after its OUT edge.
+.param t_stop={t_launch + (out_on ? 15n + 0.22n*k*(code + 2) : 1n + 10n*k)}
 .tran 1n {t_stop}
