@@ -46,7 +46,9 @@ rlink iout ramp 1e12
 set num_threads=1
 save i(vdd) i(vhold) v(istr) v(icomp) v(vddb) v(ramp) v(release)
 
-tran 0.1n 3.6u
+* Keep the step cap well under 10 ns, because avg finds nothing in a window
+* that holds no time point.
+tran 1n 3.6u 0 2n
 let vcomp = v(vddb) - v(icomp)
 meas tran ioff_a avg i(vdd) from=60n to=95n
 meas tran idd_a avg i(vdd) from=2.9u to=2.99u
@@ -73,7 +75,7 @@ echo "ioff_na = $&ioff_na"
 
 alter rhold = 1e12
 alter rlink = 1m
-tran 0.1n 1.62u
+tran 0.1n 1.62u 0 0.5n
 meas tran t_rel when v(release)=0.6 rise=1
 meas tran v_rst avg v(ramp) from=1.45u to=1.499u
 meas tran v_20 find v(ramp) at=1.52u
