@@ -77,7 +77,7 @@ print gain_lo_db offset_lo_mv gain_hi_db offset_hi_mv
 
 * the output edge is taken as the last rise, after the crossing
 save half inp_lo inn_lo inp_hi inn_hi out_lo out_hi vsup_lo#branch vsup_off#branch
-tran 20p 335n
+tran 50p 335n
 meas tran cross_lo when v(inp_lo)=v(inn_lo) rise=1
 meas tran edge_lo when v(out_lo)=v(half) rise=last
 meas tran cross_hi when v(inp_hi)=v(inn_hi) rise=1
