@@ -260,7 +260,55 @@ OUT pulse ends, which ``tap_settle_k10`` holds.
 **Timestep too small on the analog path.** One mismatch sample and one sweep
 part stopped in a bus buffer at ngspice's default ``reltol``. The path decks run
 at ``reltol=1e-4``, which costs about 40 % more CPU, and the failing sample then
-runs through.
+runs through. At ``reltol=5e-4``, the channel decks' setting, mismatch sample 10
+at typical stopped on 'timestep too small' at ``xpath.xbuf_out_en.net1``, 85.3
+ns into its code-32 launch. The other 19 samples ended on the same trim codes as
+at ``1e-4``, with trial fire times up to 0.035 ns and delays up to 0.039 ns away
+(``signoff sim`` of ``mismatch`` at typical, cells from their schematics and the
+trim DAC as its merged extraction). The time at ``5e-4`` was not compared with
+``1e-4`` under equal load. The path decks stay at ``1e-4``.
+
+**Path decks ran past their last event.** A trial ran to 5 ns past its window
+and every launch to 160 ns after LAUNCH, whatever its code. A trial now stops 1
+ns past its window, which decides the bit the same way, and a launch 15 ns and
+10 % past the nominal delay of its code. Delays must agree within 0.02 ns, and
+trim codes and trial decisions exactly. Over the 20 mismatch samples at typical
+every trim code and every trial's fire time is unchanged, and ``delay0_ns`` and
+``span32_ns`` move by at most 0.0012 ns. The eight sweep parts end on trim 186,
+with ``lsb_ns`` within 0.00001 ns and every step within 0.00006 LSB, and
+``jitter`` at typical and ``offset`` at fast print the same figures to the
+digits shown. The transistor path of ``model`` at typical ends on trim 186 with
+``path_span_ns`` unchanged and ``path_delay0_ns`` 0.0006 ns shorter. Little time
+is saved, because the tails that were cut are quiet. Run two side by side,
+mismatch samples 1 and 2 took 127 and 119 s before and 129 and 124 s after, and
+sweep part 3 took 249 s before and 242 s after. Run one after the other,
+``jitter`` took 210 s before and 191 s after, and ``offset`` 101 and 98 s. Most
+of a run goes to the ramp and its crossing, where the steps average about 0.17
+ns at ``trtol=1`` and ``reltol=1e-4`` (586 accepted time points in the 104 ns of
+a code-31 launch). A 2 ns step cap in place of the 1 ns one made three mismatch
+samples slower, not faster. All of these runs are ``signoff sim`` on the
+schematics with the merged DAC extraction.
+
+**Wake of ``trim_dac_dc`` at 0.1 ns steps.** Both transients of
+``trim_dac_dc`` ran with a 0.1 ns tstep and no step cap, so every step was at
+most 0.1 ns over 3.6 us. The wake now runs with a 2 ns cap and the ramp release
+with a 0.5 ns cap. A 10 ns cap left no time point inside the 10 ns averaging
+windows, and ``avg`` then measured nothing. ``idac_settle_pct`` must agree within
+0.005 % (absolute). It moved from 0.00947 to 0.00945 % at typical, from -0.00002
+to -0.00004 % at slow and from 0.03625 to 0.03621 % at fast, and did not move on
+mismatch samples 1 and 2 at slow (-0.00074 and 0.00040 %). ``ioff_na`` moved by
+at most 0.6 % and ``ramp_step_mv`` by at most 0.00023 mV, and the other figures
+by less than 1e-5 of their value. A run at slow takes 7 s in place of 45 s
+(``signoff sim``, bias and ramp from their schematics, the trim DAC as its merged
+extraction).
+
+**Latency transient of ``comparator_cm`` at 20 ps steps.** The transient ran
+with a 20 ps tstep and no step cap over 335 ns. It now runs at 50 ps.
+Latencies must agree within 0.01 ns. ``latency_lo_ns`` moved by at most
+0.006 ns (1.965 to 1.959 ns at typical, 2.109 to 2.107 ns at slow, 1.862 to
+1.857 ns at fast) and ``latency_hi_ns`` by at most 0.004 ns. A run at slow takes
+25 s in place of 46 s. A 0.1 ns step moved ``latency_hi_ns`` at fast by
+0.027 ns and was not taken (``signoff sim`` on the schematics).
 
 **Timestep too small with the drawn DAC.** With the trim DAC as its merged
 extraction, ``channel_k10`` stopped on 'timestep too small' at fast, 2.8 us into
