@@ -70,7 +70,8 @@ xsampler_fall sampled_fall sampled_fall_bar 0 fire_raw vdd vdd 0 sg13g2_dfrbp_1
 * Crossings came out 0.4 ns early at the default trtol of 7 with 1 ns steps. The
 * whole channel runs at trtol 1, which XSPICE sets, so the path does the same. At
 * the default reltol one mismatch sample stopped on 'timestep too small' in a bus
-* buffer, and at 5e-4 mismatch sample 10 still does.
+* buffer, and at 5e-4 mismatch sample 10 still does. At 2e-4 mismatch sample 14
+* ends one trim code lower, on a trial that fires 0.01 ns past its window at 1e-4.
 .option trtol=1 reltol=1e-4
 
 * A trial stops 1 ns past its window, because a later fire keeps the bit just as no

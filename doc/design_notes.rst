@@ -266,7 +266,14 @@ ns into its code-32 launch. The other 19 samples ended on the same trim codes as
 at ``1e-4``, with trial fire times up to 0.035 ns and delays up to 0.039 ns away
 (``signoff sim`` of ``mismatch`` at typical, cells from their schematics and the
 trim DAC as its merged extraction). The time at ``5e-4`` was not compared with
-``1e-4`` under equal load. The path decks stay at ``1e-4``.
+``1e-4`` under equal load. At ``reltol=2e-4`` all 20 samples ran through, and
+the code-32 launches of samples 1 and 2 took 15 % fewer Newton iterations (2,688
+and 2,738 against 3,144 and 3,172), but sample 14 ended on trim 193 against 194.
+Its seventh trial fires 100.0096 ns after LAUNCH at ``1e-4`` and 100.0000 ns at
+``2e-4``, so the bit that a fire past the 100 ns window keeps was cleared. Every
+other sample kept its trim code, with trial fire times within 0.015 ns and
+delays within 0.009 ns. The path decks stay at ``1e-4``, and the eight sweep
+parts were not run at ``2e-4`` or ``5e-4``.
 
 **Path decks ran past their last event.** A trial ran to 5 ns past its window
 and every launch to 160 ns after LAUNCH, whatever its code. A trial now stops 1
