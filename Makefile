@@ -64,6 +64,28 @@ crossings: all
 flow: build/synth/phonoramp_ctrl.v
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) flow/run_flow.py
 
+# the routed controller as SPICE: the flow's final netlist with its clock tree and buffers, and
+# each net's extracted capacitance to vss; the Verilog is copied beside it, so that a later flow
+# run, which empties build/flow/results first, cannot pull it from under a simulation
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/phonoramp_ctrl/base
+ROUTED := build/flow/phonoramp_ctrl_routed
+TYPICAL_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+.PHONY: routed
+all: routed
+routed: $(ROUTED).spice
+
+$(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef &: build/synth/phonoramp_ctrl.v flow/run_flow.py flow/config.mk \
+		$(wildcard flow/*.tcl flow/*.sdc)
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) flow/run_flow.py
+
+$(ROUTED).v: $(FLOW_RESULTS)/6_final.v
+	cp $< $@
+
+$(ROUTED).spice: $(ROUTED).v $(FLOW_RESULTS)/6_final.spef flow/netlist_spice.py netlist/ctrl_cosim.spice
+	$(PYTHON) flow/netlist_spice.py $< --kit $(KIT_CELLS) --like netlist/ctrl_cosim.spice --drop-empty \
+	  --spef $(FLOW_RESULTS)/6_final.spef --liberty $(TYPICAL_LIBERTY) -o $@
+
 # outside CI: the model bench at each corner, then 1000 model channels a corner under
 # mismatch against the transistor samples of the last whole sign-off run
 MODEL_RUNS := build/model

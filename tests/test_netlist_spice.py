@@ -116,3 +116,86 @@ def test_no_wire_load_by_default():
 def test_negative_wire_load_fails():
     with pytest.raises(netlist_spice.NetlistError, match="negative"):
         netlist_spice.convert((CASES / "pair.v").read_text(), kit(), order(), wire_ff_per_pin=-1.0)
+
+
+def routed(**options):
+    wire = netlist_spice.read_spef((CASES / "routed.spef").read_text())
+    return netlist_spice.convert((CASES / "pair.v").read_text(), kit(), order(), wire_caps=wire, **options)
+
+
+def test_spef_totals_in_farads():
+    wire = netlist_spice.read_spef((CASES / "routed.spef").read_text())
+    assert wire == pytest.approx({"_0_": 2.5e-15, "a": 0.4e-15, "b": 0.6e-15, "y": 1.5e-15}, rel=1e-9)
+
+
+def test_spef_names_lose_their_escapes():
+    text = (CASES / "routed.spef").read_text().replace("*2 a", "*2 count\\[3\\]")
+    assert "count[3]" in netlist_spice.read_spef(text)
+
+
+def test_extracted_wiring_replaces_the_estimate():
+    lines = routed().splitlines()
+    # the total of each *D_NET, coupling included, to vss
+    assert "cwire__0_ _0_ vss 2.5f" in lines
+    assert "cwire_a a vss 0.4f" in lines
+    assert "cwire_y y vss 1.5f" in lines
+    assert lines[-1] == ".ends pair"
+
+
+def test_spef_in_nanofarads_is_scaled():
+    text = (CASES / "routed.spef").read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 NF")
+    assert netlist_spice.read_spef(text)["y"] == pytest.approx(1.5e-12)
+
+
+def test_net_without_extraction_fails():
+    text = (CASES / "routed.spef").read_text().replace("*D_NET *4 0.0015", "*D_NET *9 0.0015").replace(
+        "*4 y", "*4 y\n*9 z")
+    wire = netlist_spice.read_spef(text)
+    with pytest.raises(netlist_spice.NetlistError, match="SPEF and netlist differ"):
+        netlist_spice.convert((CASES / "pair.v").read_text(), kit(), order(), wire_caps=wire)
+
+
+def test_garbled_spef_fails():
+    text = (CASES / "routed.spef").read_text().replace("*D_NET *2 0.0004", "*D_NET *2 0.0004x")
+    with pytest.raises(netlist_spice.NetlistError, match="not a number"):
+        netlist_spice.read_spef(text)
+    with pytest.raises(netlist_spice.NetlistError, match="no \\*D_NET"):
+        netlist_spice.read_spef("*SPEF\n*C_UNIT 1 PF\n")
+    with pytest.raises(netlist_spice.NetlistError, match="unit"):
+        netlist_spice.read_spef("*C_UNIT 1 QF\n*D_NET a 1\n")
+
+
+def test_estimate_and_extraction_together_fail():
+    with pytest.raises(netlist_spice.NetlistError, match="not both"):
+        routed(wire_ff_per_pin=1.5)
+
+
+def test_input_load_holds_pins_and_wire():
+    pins = netlist_spice.read_liberty_pin_caps((CASES / "pins.lib").read_text())
+    assert pins["sg13g2_nand2_1"] == pytest.approx({"A": 2e-15, "B": 3e-15})
+    text = routed(pin_caps=pins)
+    load = text[text.index(".subckt pair_load"):].splitlines()
+    assert load[0] == ".subckt pair_load a b y vdd vss"
+    # a: nand input A 2 fF and 0.4 fF of wire; y is an output and gets none
+    assert load[1:] == ["cload_a a vss 2.4f", "cload_b b vss 3.6f", ".ends pair_load"]
+
+
+def test_cells_without_devices_are_dropped_and_counted():
+    kit_text = (CASES / "kit_fill.spice").read_text()
+    assert netlist_spice.read_kit_empty(kit_text) == {"sg13g2_fill_1"}
+    text = netlist_spice.convert((CASES / "fill.v").read_text(), netlist_spice.read_kit_ports(kit_text),
+                                 ["a", "y", "vdd", "vss"], drop=netlist_spice.read_kit_empty(kit_text))
+    lines = text.splitlines()
+    assert lines[0] == "* 2 cells without devices left out: sg13g2_fill_1 2"
+    assert lines[1:] == [".subckt pair a y vdd vss", "x_1_ y a vdd vss sg13g2_inv_1", ".ends pair"]
+
+
+def test_routed_command_writes_both_subcircuits(tmp_path):
+    out = tmp_path / "routed.spice"
+    status = netlist_spice.main([str(CASES / "pair.v"), "--kit", str(CASES / "kit.spice"),
+                                 "--like", str(CASES / "reference.spice"), "--name", "pair",
+                                 "--spef", str(CASES / "routed.spef"), "--liberty", str(CASES / "pins.lib"),
+                                 "-o", str(out)])
+    assert status == 0
+    text = out.read_text()
+    assert "cwire__0_ _0_ vss 2.5f" in text and ".ends pair_load" in text
