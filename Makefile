@@ -98,6 +98,15 @@ $(ROUTED).spice: $(ROUTED).v $(FLOW_RESULTS)/6_final.spef flow/netlist_spice.py 
 	$(PYTHON) flow/netlist_spice.py $< --kit $(KIT_CELLS) --like netlist/ctrl_cosim.spice --drop-empty \
 	  --spef $(FLOW_RESULTS)/6_final.spef --liberty $(TYPICAL_LIBERTY) -o $@
 
+# outside CI: the active bench's window with the routed controller at transistor level in place of
+# the co-simulation, about four hours of CPU; it takes the header and cells of a finished run of
+# the active bench and rewrites the record that the bench compares its split with
+ACTIVE_RUN ?= $(SIGNOFF_RUN)/active/typical
+
+.PHONY: active-full
+active-full: routed
+	$(PYTHON) benches/active.py --full $(ACTIVE_RUN)
+
 # outside CI: the model bench at each corner, then 1000 model channels a corner under
 # mismatch against the transistor samples of the last whole sign-off run
 MODEL_RUNS := build/model

@@ -62,8 +62,9 @@ def read_clock(text, source="clk_source"):
 
 # results
 
-def read_raw(path):
-    """Vectors of an ngspice raw file, binary or ASCII, real data only, by lower-case name."""
+def read_raw(path, partial=False):
+    """Vectors of an ngspice raw file, binary or ASCII, real data only, by lower-case name.
+    partial reads the points that a binary file holds so far, while ngspice still writes it."""
     data = Path(path).read_bytes()
     names, points, count, position = [], None, None, 0
     while True:
@@ -90,9 +91,14 @@ def read_raw(path):
     if not names or points is None or len(names) != count:
         raise SpiceError(f"{path}: the raw header cannot be read")
     if key == "binary":
+        available = (len(data) - position) // 8
+        if partial:
+            points = available // count
+            if points < 2:
+                raise SpiceError(f"{path}: fewer than two points so far")
+        if available < points * count:
+            raise SpiceError(f"{path}: {available // count} points, not {points}")
         values = np.frombuffer(data, dtype="<f8", count=points * count, offset=position)
-        if values.size != points * count:
-            raise SpiceError(f"{path}: {values.size // max(count, 1)} points, not {points}")
         table = values.reshape(points, count)
     else:
         words = data[position:].decode("latin-1").split()
@@ -113,7 +119,8 @@ def read_raw(path):
 
 
 def at(time, values, when):
-    if not time[0] <= when <= time[-1]:
+    slack = 1e-9 * (time[-1] - time[0])
+    if not time[0] - slack <= when <= time[-1] + slack:
         raise SpiceError(f"{when * 1e9:.3f} ns is outside the run ({time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns)")
     return float(np.interp(when, time, values))
 
@@ -191,9 +198,16 @@ def state(cells, value):
     """Logic value of every storage node, {node path: 0 or 1}; value(net) gives a net's bit."""
     nodes = {}
     for instance, cell, pins in cells:
+        given = {pin: value(net) for pin, net in pins.items()}
+        # Before the first clock edge the latch of the gate on the inverted clock has never
+        # been open, so the trace leaves it unknown; it is taken as open at power-up. A flop
+        # held in reset stores 0 whatever its clock is.
+        if STORAGE[cell] is gate_latch_storage and given["GCLK"] not in ("0", "1") and given["CLK"] == "1":
+            given["GCLK"] = given["GATE"]
+        if STORAGE[cell] is flop_storage and given["RESET_B"] == "0" and given["CLK"] not in ("0", "1"):
+            given["CLK"] = "0"
         bits = {}
-        for pin, net in pins.items():
-            bit = value(net)
+        for pin, bit in given.items():
             if bit not in ("0", "1"):
                 raise SpiceError(f"{instance} pin {pin} is {bit!r} in the trace")
             bits[pin] = int(bit)
@@ -202,18 +216,15 @@ def state(cells, value):
     return nodes
 
 
-def initial_conditions(nodes, supply, prefix="xctrl"):
-    return [f".ic v({prefix}.{node})={supply if bit else 0:g}" for node, bit in sorted(nodes.items())]
-
-
-def compare_state(expected, vectors, supply, prefix="xctrl"):
-    """Storage nodes at the run's last point that do not hold the expected value, as text."""
+def compare_state(expected, vectors, supply, prefix="xctrl", point=-1):
+    """Storage nodes at one point of the run (the last by default) that do not hold the
+    expected value, as text."""
     wrong = []
     for node, bit in sorted(expected.items()):
         name = f"{prefix}.{node}"
         if name not in vectors:
             raise SpiceError(f"the run did not save {name}")
-        volts = float(vectors[name][-1])
+        volts = float(vectors[name][point])
         if level(volts, supply) != bit:
             wrong.append(f"{node} {volts:.3f} V, expected {bit}")
     return wrong
@@ -295,3 +306,101 @@ def step_points(changes, start_value, supply, edge=100e-12):
         points += [(time, value * supply), (time + edge, bit * supply)]
         value = bit
     return points
+
+
+# logic levels of every node at a rest point, for a run that skips its operating point (uic)
+
+MOS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p", "sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
+
+
+def joined(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckts(text):
+    """{name: (ports, body lines)} of every .subckt in a netlist, in lower case."""
+    found, name = {}, None
+    for line in joined(text.lower()):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            name = words[1]
+            found[name] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[0] == ".ends":
+            name = None
+        elif name is not None:
+            found[name][1].append(line)
+    return found
+
+
+def flatten(lines, cells, prefix="", ports=None):
+    """Transistors (kind, drain, gate, source) and resistors (node, node) of netlist lines, with
+    subcircuits from cells expanded and their inner nodes named as ngspice names them."""
+    ports = ports or {}
+    node = lambda name: ports.get(name, name if name == "0" or not prefix else prefix + name)
+    transistors, shorts = [], []
+    for line in lines:
+        words = [word for word in line.lower().split() if "=" not in word]
+        if not words or words[0].startswith(("*", ".")):
+            continue
+        if words[0].startswith("x"):
+            model = words[-1]
+            if model in MOS:
+                drain, gate, source = (node(word) for word in words[1:4])
+                transistors.append((MOS[model], drain, gate, source))
+            elif model in cells:
+                inner_ports, body = cells[model]
+                if len(inner_ports) != len(words) - 2:
+                    raise SpiceError(f"{words[0]} gives {len(words) - 2} nodes to {model}, which has {len(inner_ports)}")
+                mapping = dict(zip(inner_ports, (node(word) for word in words[1:-1])))
+                inner = flatten(body, cells, f"{prefix}{words[0]}.", mapping)
+                transistors += inner[0]
+                shorts += inner[1]
+            else:
+                raise SpiceError(f"{words[0]}: no subcircuit {model}")
+        elif words[0].startswith("r"):
+            shorts.append((node(words[1]), node(words[2])))
+    return transistors, shorts
+
+
+def settle(transistors, shorts, known):
+    """Switch-level levels, {node: 0 or 1}: every group of nodes joined by resistors and by
+    conducting transistors takes the level of its known nodes; a group whose known nodes
+    disagree, or that has none, is left out."""
+    values = dict(known)
+    while True:
+        links = {}
+        for first, second in shorts:
+            links.setdefault(first, []).append(second)
+            links.setdefault(second, []).append(first)
+        for kind, drain, gate, source in transistors:
+            if gate in values and values[gate] == (kind == "n"):
+                links.setdefault(drain, []).append(source)
+                links.setdefault(source, []).append(drain)
+        seen, added = set(), {}
+        for start in links:
+            if start in seen:
+                continue
+            group, stack = [], [start]
+            seen.add(start)
+            while stack:
+                current = stack.pop()
+                group.append(current)
+                for other in links[current]:
+                    if other not in seen:
+                        seen.add(other)
+                        stack.append(other)
+            levels = {values[member] for member in group if member in known or member in values}
+            if len(levels) == 1:
+                level_ = levels.pop()
+                added.update({member: level_ for member in group if member not in values})
+        if not added:
+            return values
+        values.update(added)

@@ -258,10 +258,12 @@ def edges(values, rising=True):
             if (values[number], values[number + 1]) == ((0, 1) if rising else (1, 0))]
 
 
-def find_phases(trace, last_row=None, clock="clk"):
+def find_phases(trace, last_row=None, clock="clk", partial=False):
     """Each cycle's phase, from the controller's ports: the reset, the wake count, the search
     trials (one period of cal_arm each), the hold to READY or TRIM_LIMIT, and after READY
-    each launch, from the first sample of fire to the arm's return, and idle cycles."""
+    each launch, from the first sample of fire to the arm's return, and idle cycles. A
+    partial trace, of a run still going, may end before READY; its phases are those that
+    have ended."""
     cycles = [row for row in clock_cycles(trace, clock) if last_row is None or row < last_row]
     if not cycles:
         raise TraceError("the controller's clock never runs")
@@ -276,11 +278,13 @@ def find_phases(trace, last_row=None, clock="clk"):
     if reset != list(range(len(reset))):
         raise TraceError("the reset is not one run of cycles at the start")
     ended = sorted(changes("ready", True) + changes("trim_limit", True))
-    if not ended:
+    if not ended and not partial:
         raise TraceError("neither READY nor TRIM_LIMIT rises in the trace")
-    end = ended[0]
+    end = ended[0] if ended else len(cycles)
     rises = [n for n in changes("cal_arm", True) if n < end]
     falls = [n for n in changes("cal_arm", False) if n < end]
+    if partial and not ended:
+        rises = rises[:len(falls)]
     if len(rises) < 2 or len(falls) != len(rises) or any(fall <= rise for rise, fall in zip(rises, falls)):
         raise TraceError(f"cal_arm gives {len(rises)} rises and {len(falls)} falls before the search ends")
     periods = {b - a for a, b in zip(rises, rises[1:])}
@@ -296,7 +300,7 @@ def find_phases(trace, last_row=None, clock="clk"):
     phases = {"reset": reset, "wake": list(range(len(reset), first))}
     trials = [list(range(rise - settle + 1, fall + 1)) for rise, fall in zip(rises, falls)]
     phases["trial"] = [n for trial in trials for n in trial]
-    phases["hold"] = list(range(falls[-1] + 1, end + 1))
+    phases["hold"] = list(range(falls[-1] + 1, end + 1)) if ended else []
 
     fire = [any(value(row + step, port) for step in (0, 1) for port in ("fire_q", "fire_fall_q")) for row in cycles]
     armed = [value(row, "arm") for row in cycles]
@@ -305,6 +309,8 @@ def find_phases(trace, last_row=None, clock="clk"):
     while n < len(cycles):
         if fire[n]:
             back = [rise for rise in arm_rises if rise >= n and not all(armed[n:rise + 1])]
+            if not back and partial:
+                break
             if not back:
                 raise TraceError(f"the launch at cycle {n} has not ended when the trace does")
             launches.append(list(range(n, back[0] + 1)))
@@ -315,7 +321,7 @@ def find_phases(trace, last_row=None, clock="clk"):
     phases["idle"] = [n for n in range(end + 1, len(cycles)) if n not in set(phases["launch"])]
 
     counted = sorted(n for numbers in phases.values() for n in numbers)
-    if counted != list(range(len(cycles))):
+    if counted != list(range(len(cycles))) and not partial:
         raise TraceError("phases do not cover every cycle once")
     groups = {"trial": trials, "launch": launches}
     return cycles, {name: Phase(name, [cycles[n] for n in numbers]) for name, numbers in phases.items()}, \

@@ -232,7 +232,40 @@ kit cells adds about 2,400 transistors to the channel's 700. It stops on
 'timestep too small' at the default ``reltol`` and needs ``reltol=1e-4``, and
 then runs at about 1,700 s of CPU per simulated microsecond (0.6 us of the wake
 in 1,040 s at typical). The ``active`` bench needs 3.3 us, about 95 minutes,
-which does not fit a CI run.
+which does not fit a CI run. The bench now splits the current: the channel with
+the co-simulated controller, and the routed controller alone in one short window
+for each phase of the controller's trace, whose charge per cycle is multiplied by
+the phase's cycles. The whole window with the routed controller runs outside CI
+(``make active-full``). With its clock tree, buffers and extracted wiring the
+routed controller is slower still: at ``reltol=1e-4`` that run took about
+4,000 s of CPU per simulated microsecond at typical (1.04 us in 70 minutes), and
+its operating point, with the controller's header off, took several minutes of
+gmin stepping.
+
+**Preloaded controller windows did not reach an operating point.** With ``.ic``
+on the storage nodes of every flip-flop and clock-gate latch, Newton failed on
+the routed controller and gmin stepping ran for more than 100 s of CPU without
+an end; source stepping (``gminsteps=0``) took about 120 s, against 60 s for
+the window's transient. ``.nodeset`` in place of ``.ic`` converged in about
+75 s but left 12 flip-flops of the wake counter in the other state, which the
+window's start check reported. The windows now skip the operating point
+(``uic``) and set every node by ``.ic``: the storage nodes from the trace, and
+every other node from a switch-level pass over the cells' transistors, driven by
+the sources and the storage nodes. Each net of the controller must come out of
+that pass as the trace has it, and the storage nodes are checked again just
+before the first clock edge. In the wake window (scratch runs of the bench's
+decks, schematic cells with the merged trim DAC extraction, typical) ``uic``
+gave 0.799 pC per cycle against 0.798 pC from the operating point, in 70 s of
+CPU against 183 s. The windows keep the default ``reltol``: the wake and launch
+windows gave their charge per cycle within 0.43 and 0.14 % of the same windows
+at ``reltol=1e-4``, which took 148 and 248 s of CPU against 70 and 102 s.
+
+**Clock gate on the inverted clock unknown before the first edge.** The gate of
+the falling-edge group latches its enable while ``clk`` is low, and ``clk`` is
+held low from power-down until ENABLE, so its latch has never been open when the
+reset window starts. The trace leaves it unknown and the reset window's preload
+failed on it. The preload takes that latch as open at power-up, holding its
+enable, and takes a flip-flop held in reset as storing 0 whatever its clock.
 
 Noise
 -----
