@@ -247,8 +247,8 @@ on the storage nodes of every flip-flop and clock-gate latch, Newton failed on
 the routed controller and gmin stepping ran for more than 100 s of CPU without
 an end; source stepping (``gminsteps=0``) took about 120 s, against 60 s for
 the window's transient. ``.nodeset`` in place of ``.ic`` converged in about
-75 s but left 12 flip-flops of the wake counter in the other state, which the
-window's start check reported. The windows now skip the operating point
+75 s but left up to six flip-flops and one clock-gate latch in the other state,
+which the window's start check reported. The windows now skip the operating point
 (``uic``) and set every node by ``.ic``: the storage nodes from the trace, and
 every other node from a switch-level pass over the cells' transistors, driven by
 the sources and the storage nodes. Each net of the controller must come out of
@@ -261,9 +261,9 @@ windows gave their charge per cycle within 0.43 and 0.14 % of the same windows
 at ``reltol=1e-4``, which took 148 and 248 s of CPU against 70 and 102 s.
 
 **Clock gate on the inverted clock unknown before the first edge.** The gate of
-the falling-edge group latches its enable while ``clk`` is low, and ``clk`` is
-held low from power-down until ENABLE, so its latch has never been open when the
-reset window starts. The trace leaves it unknown and the reset window's preload
+the falling-edge group runs on the inverted clock, so its latch is open only
+while ``clk`` is high, and ``clk`` is held low from power-down until ENABLE. Its
+latch has never been open when the reset window starts. The trace leaves it unknown and the reset window's preload
 failed on it. The preload takes that latch as open at power-up, holding its
 enable, and takes a flip-flop held in reset as storing 0 whatever its clock.
 
