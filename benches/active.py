@@ -338,7 +338,9 @@ class Bench:
                           f".include {self.kit_spice}", body])
 
     def full_deck(self):
-        return self.analog_deck(self.routed_controller(), FULL_RELTOL, [SENSE_SAVE])
+        deck = self.analog_deck(self.routed_controller(), FULL_RELTOL, [SENSE_SAVE])
+        title = "phonoramp core current: the channel with the routed controller at transistor level"
+        return title + deck[deck.index("\n"):]
 
     def run_window(self, window, tag=""):
         vectors = self.run(f"window_{window.name}{tag}", window.deck)
