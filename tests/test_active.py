@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -44,24 +45,36 @@ def test_charge_outside_the_run_or_empty_fails():
         spice.charge(time, current, 5e-9, 5e-9)
 
 
-# raw files written by ngspice from tests/cases/active/supply.sp
+# raw files written by ngspice from tests/cases/active/supply.sp, binary and ascii
+
+@pytest.fixture(scope="module")
+def raw(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("supply")
+    deck = (CASES / "supply.sp").read_text().splitlines()
+    (folder / "supply.sp").write_text("\n".join(deck) + "\n")
+    (folder / "supply_ascii.sp").write_text("\n".join(deck[:-1] + [".options filetype=ascii", ".end"]) + "\n")
+    for name in ("supply", "supply_ascii"):
+        subprocess.run(["ngspice", "-b", "-r", f"{name}.raw", f"{name}.sp"], cwd=folder,
+                       check=True, capture_output=True)
+    return folder
+
 
 @pytest.mark.parametrize("name", ["supply.raw", "supply_ascii.raw"])
-def test_raw_file_gives_the_supply_charge(name):
-    vectors = spice.read_raw(CASES / name)
+def test_raw_file_gives_the_supply_charge(raw, name):
+    vectors = spice.read_raw(raw / name)
     assert spice.charge(vectors["time"], vectors["i(vsupply)"], 0, 10e-9) == pytest.approx(SUPPLY_CHARGE, rel=1e-3)
     assert spice.at(vectors["time"], vectors["supply"], 8e-9) == pytest.approx(2.0)
 
 
-def test_truncated_raw_file_fails(tmp_path):
-    data = (CASES / "supply.raw").read_bytes()
+def test_truncated_raw_file_fails(raw, tmp_path):
+    data = (raw / "supply.raw").read_bytes()
     (tmp_path / "short.raw").write_bytes(data[:-40])
     with pytest.raises(spice.SpiceError):
         spice.read_raw(tmp_path / "short.raw")
 
 
-def test_garbled_raw_file_fails(tmp_path):
-    text = (CASES / "supply_ascii.raw").read_text()
+def test_garbled_raw_file_fails(raw, tmp_path):
+    text = (raw / "supply_ascii.raw").read_text()
     (tmp_path / "garbled.raw").write_text(text.replace("-1.000000000000000e-03", "-1.0x0e-03", 1))
     with pytest.raises(spice.SpiceError):
         spice.read_raw(tmp_path / "garbled.raw")
@@ -265,11 +278,11 @@ def test_garbled_record_fails(tmp_path, text):
         active.read_record(tmp_path / "record.txt")
 
 
-def test_partial_raw_file_gives_the_points_so_far(tmp_path):
-    data = (CASES / "supply.raw").read_bytes()
+def test_partial_raw_file_gives_the_points_so_far(raw, tmp_path):
+    data = (raw / "supply.raw").read_bytes()
     (tmp_path / "growing.raw").write_bytes(data[:-100])
     vectors = spice.read_raw(tmp_path / "growing.raw", partial=True)
-    whole = spice.read_raw(CASES / "supply.raw")
+    whole = spice.read_raw(raw / "supply.raw")
     assert 0 < len(vectors["time"]) < len(whole["time"])
     assert np.array_equal(vectors["i(vsupply)"], whole["i(vsupply)"][:len(vectors["time"])])
 
