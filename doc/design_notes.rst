@@ -248,6 +248,18 @@ breakpoints do not cut the step to a tenth) stopped on 'timestep too small' at
 3.288 us, and was no faster up to there (745 s). The channel decks keep the
 pulse clock and the 0.2 ns cap.
 
+**Coarser settings for the channel decks.** Three settings were run on
+``channel_k10`` at slow against the unchanged deck, each ngspice run outside
+signoff on the deck that signoff wrote, four runs side by side on cores that
+nothing else used. The unchanged deck took 1,446 s, ended on trim 234 and read
+a code-0 delay of 6.596 ns, a code-50 error of +0.196 %, and INL of +0.065 and
++0.161 LSB at codes 1 and 32. A 0.3 ns step cap took 1,292 s (6.628 ns,
++0.219 %, +0.047 and +0.154 LSB), ``method=trap`` 1,291 s (6.670 ns, +0.295 %,
++0.036 and +0.150 LSB) and ``reltol=1e-3`` 1,271 s (6.637 ns, +0.172 %, +0.033
+and +0.168 LSB). Every run ended on the same trim code, but each saves only 11
+to 12 % while moving the code-0 delay by 0.03 to 0.07 ns, more than the 0.02 ns
+that the path decks are held to. None is taken.
+
 **Synthesised controller at transistor level.** The controller synthesised onto
 kit cells adds about 2,400 transistors to the channel's 700. It stops on
 'timestep too small' at the default ``reltol`` and needs ``reltol=1e-4``, and
