@@ -12,14 +12,14 @@ The datasheet, with pins, the calibration sequence, electrical characteristics, 
 
 ## Results
 
-The figures below come from one whole CI run of `.ci/run` on a clean clone of commit 507a5cf on this machine (8 cores, 45.5 minutes of wall time), in which `signoff run signoff/phonoramp.toml` ran every bench at every corner with the controller co-simulated through d_cosim and Verilator, and ended SIGNOFF OPEN with only `active_current` open (50 of 51 rows, and the three planted faults caught); `signoff run signoff/trim_dac.toml` ended SIGNOFF PASS. Every figure in the table is the same, to the digits shown, as in the earlier whole CI run of commit ccd3ed6, from whose output `make datasheet-plots` and `make model-mismatch` made the datasheet's plots and `doc/model_mismatch.txt`. Every cell is simulated from its schematic except the trim DAC, which the channel benches simulate as its drawn layout's extraction with each bit's units merged by Magic (`build/layout/trim_dac_merged.spice`); `signoff/trim_dac.toml` simulates the unmerged extraction. The corners are typical (tt, 1.2 V, 27 C, vddhv 3.3 V), slow (ss, 1.08 V, 0 C, 3.0 V, passives wcs) and fast (ff, 1.32 V, 85 C, 3.6 V, passives bcs). The channel decks (`channel_k10`, `channel_k20`, `hv_absent`) run at ngspice's default trtol of 7 (`set xtrtol=7`) with the time step capped at 0.2 ns, and `channel_k10` and `hv_absent` at `reltol=5e-4`; their searches end on the same trim codes as the earlier whole CI run at trtol 1, and their delays differ from that run's by -0.05 to +0.005 ns at K = 10 and by -0.17 to -0.07 ns at K = 20 (codes 0 and 50); the trtol-1 runs of `channel_k10` in `doc/crossings.rst`, made on this version, end on the same trim codes with delays 0.004 to 0.05 ns longer (`doc/design_notes.rst`).
+The figures below come from one whole CI run of `.ci/run` on a clean clone of commit 48fe31a on this machine, with an empty HOME, pinned to six of its eight cores (`taskset -c 2-7`). `signoff run signoff/phonoramp.toml` ran every bench at every corner with the controller co-simulated through d_cosim and Verilator and ended SIGNOFF FAIL: 50 of its 53 rows were met, and the three rows of `active` had no figure because that bench was stopped at its 20-minute limit (its limit is now 30 minutes, and the whole CI has not been run again since). Every figure in the table but the K = 20 delay errors is the same, to the digits shown, as in the earlier whole CI run of commit 507a5cf; `channel_k20` now launches code 50 alone. Every cell is simulated from its schematic except the trim DAC, which the channel benches simulate as its drawn layout's extraction with each bit's units merged by Magic (`build/layout/trim_dac_merged.spice`); `signoff/trim_dac.toml` simulates the unmerged extraction. The corners are typical (tt, 1.2 V, 27 C, vddhv 3.3 V), slow (ss, 1.08 V, 0 C, 3.0 V, passives wcs) and fast (ff, 1.32 V, 85 C, 3.6 V, passives bcs). The channel decks (`channel_k10`, `channel_k20`, `hv_absent`) run at ngspice's default trtol of 7 (`set xtrtol=7`) with the time step capped at 0.2 ns, and `channel_k10` and `hv_absent` at `reltol=5e-4`; the trtol-1 runs of `channel_k10` in `doc/crossings.rst` end on the same trim codes with delays 0.004 to 0.05 ns longer (`doc/design_notes.rst`).
 
 | figure | bench | typical | slow | fast | limit |
 |---|---|---|---|---|---|
 | calibration time, K = 10 | channel_k10 | 3.03 us | 3.03 us | 3.03 us | 5 us |
 | calibration time, K = 20 | channel_k20 | 3.83 us | 3.83 us | 3.83 us | 5 us |
 | code-50 delay error, K = 10 | channel_k10 | +0.12 % | +0.20 % | +0.28 % | ±2 % |
-| code-50 delay error, K = 20 | channel_k20 | +0.29 % | +0.45 % | +0.30 % | ±2 % |
+| code-50 delay error, K = 20 | channel_k20 | +0.30 % | +0.44 % | +0.28 % | ±2 % |
 | final trim code, K = 10 | channel_k10 | 186 | 234 | 140 | 10 or more from 0 and 255 |
 | final trim code, K = 20 | channel_k20 | 46 | 70 | 23 | 10 or more from 0 and 255 |
 | code-0 delay | channel_k10 | 5.82 ns | 6.60 ns | 5.33 ns | 8 ns |
@@ -34,6 +34,7 @@ The figures below come from one whole CI run of `.ci/run` on a clean clone of co
 | trim code with vddhv absent at ENABLE | hv_absent | 0, TRIM_LIMIT high, READY low | same | same | a limit, READY low |
 | OUT at rest, code 0, comparator offset forced to -8 mV | offset | | | 0.000002 % | 10 % of vddhv |
 | power-down current | sleep | | | 0.99 uA | 2 uA |
+| core current, calibrating and launching | active, `signoff sim` outside the CI run | 0.253 mA | | | 0.35 mA |
 | DAC current at the end of the wake | trim_dac_dc | +0.009 % | 0.000 % | +0.036 % | ±0.1 % |
 | comparator latency at code 0 | comparator_cm | 1.97 ns | 2.11 ns | 1.86 ns | 2.5 ns budget |
 | rms jitter at code 63, .noise estimate | jitter | 135 ps | 121 ps | 160 ps | 50 ps, stretch, missed |
@@ -44,13 +45,13 @@ The figures below come from one whole CI run of `.ci/run` on a clean clone of co
 | steering-angle error, 16 elements, 0 to 2.33° | model | 0.021° | 0.021° | 0.022° | |
 | largest DAC step, trim 10 to 245, 20 seeds | dac_steps (unmerged extraction) | 1.08 % | 1.10 % (slow and fast together) | | 1.5 % |
 
-All figures in the table are from the schematics with the merged DAC extraction, except `dac_steps`, which is the unmerged extraction. `dac_settle_mismatch` holds the DAC current within 0.0013 % on all 20 seeds at slow. The `active` bench, with the controller as its synthesised netlist of kit cells at transistor level and an estimated wire load of 1.5 fF for each cell pin on a net (51 fF on the search clock), needs about 90 minutes of CPU and is stopped at its 5-minute limit in CI; the attempts to make it fit are listed in `signoff/pending`. The corner crossings of `make crossings` are in `doc/crossings.rst`. Every open item is in `signoff/pending`.
+All figures in the table are from the schematics with the merged DAC extraction, except `dac_steps`, which is the unmerged extraction. `dac_settle_mismatch` holds the DAC current within 0.0013 % on all 20 seeds at slow. The core's supply current while calibrating and launching (`active`, limit 0.35 mA at typical) is 0.2526 mA by `signoff sim` of `active` at typical outside the CI run: 0.1617 mA from the channel with the controller co-simulated and loaded by the routed controller's clock pin, and 0.0910 mA from the routed controller at transistor level in one window for each phase of its trace (reset 2 cycles, wake 140, trials 128, hold 33, launch 7, idle 13). The whole window with the routed controller at transistor level (`make active-full`, about 3.7 hours of CPU) has no finished run yet, so the two rows that compare with it are open. The corner crossings of `make crossings` are in `doc/crossings.rst`. Every open item is in `signoff/pending`.
 
 The `model` bench fits the Python model under `model/` from block simulations at each corner (the trim DAC's bit currents, the string's taps, the comparator's trip points and latency against slope, LAUNCH to the ramp's release, the output stage and `.noise`), runs the wake-up search on it, and runs the analog path once on transistors with the search in the deck to compare delay(63) - delay(0). Its own jitter estimate reads 137, 122 and 163 ps, each contribution named in `doc/datasheet.rst`. Under mismatch (`make model-mismatch`, outside CI, on the model and mismatch runs of the same CI run) 1000 model channels give a sigma of delay(32) - delay(0) of 0.35 ns at typical against the transistors' 0.48 ns (`doc/model_mismatch.txt`).
 
 ### Controller flow
 
-`make flow` (`flow/run_flow.py`) takes the synthesised controller, the same netlist that `active` simulates, through the kit's stock OpenROAD flow and times the routed block at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, each with a 5 % derate. In the same CI run: worst setup slack 3.16 ns (slow), worst hold slack 0.094 ns (fast), no routing violation; 314 cells in a die of 18,606 um² (4,746 um² of cells).
+`make flow` (`flow/run_flow.py`) takes the synthesised controller through the kit's stock OpenROAD flow and times the routed block at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, each with a 5 % derate. Each register group has its own clock gate, and the clock tree is built from `sg13g2_buf_1` and `sg13g2_buf_2`. In the same CI run: worst setup slack 2.921 ns (slow), worst hold slack 0.109 ns (fast), no routing violation; 332 cells in a die of 19,826 um². `make routed` writes the routed netlist as SPICE with each net's capacitance from the flow's SPEF, which `active` simulates.
 
 ### Drawn trim DAC
 
@@ -60,26 +61,25 @@ The trim DAC is drawn by `layout/trim_dac.tcl` in Magic: 352 units (97 always on
 
 ### Bench times
 
-Seconds of wall time for each run in the same CI run, eight runs side by side.
+Seconds of wall time for each run of `signoff/phonoramp.toml` in the whole CI run above, six runs side by side on six cores, read from the start and end times of each run's folder.
 
 | bench | runs | longest run | all runs |
 |---|---|---|---|
-| channel_k20 | 3 corners | 1,175 s | 3,450 s |
-| channel_k10 | 3 corners | 1,087 s | 3,203 s |
-| hv_absent | 3 corners | 601 s | 1,773 s |
-| sleep | fast | 335 s | 335 s |
-| active | typical | stopped at 300 s | 300 s |
-| sweep | 8 parts at typical | 257 s | 1,967 s |
-| jitter | 3 corners | 251 s | 716 s |
-| model | 3 corners | 243 s | 681 s |
-| mismatch | 20 samples at typical | 134 s | 2,524 s |
-| offset | fast | 112 s | 112 s |
-| flow | once | 85 s | 85 s |
-| trim_dac_dc | 3 corners and 20 samples at slow | 54 s | 1,110 s |
-| comparator_cm | 3 corners | 42 s | 123 s |
-| dac_steps | 20 samples at 3 corners | 20 s | 890 s |
+| channel_k10 | 3 corners | 1,552 s | 4,501 s |
+| mismatch | 20 samples at typical | 181 s | 3,205 s |
+| channel_k20 | 3 corners | 1,084 s | 3,125 s |
+| sweep | 8 parts at typical | 402 s | 2,722 s |
+| active | typical | stopped at 1,200 s | 1,200 s |
+| jitter | 3 corners | 392 s | 1,036 s |
+| hv_absent | slow | 894 s | 894 s |
+| model | 3 corners | 297 s | 837 s |
+| sleep | fast | 438 s | 438 s |
+| flow | once | 344 s | 344 s |
+| trim_dac_dc | 3 corners and 20 samples at slow | 10 s | 185 s |
+| offset | fast | 144 s | 144 s |
+| comparator_cm | 3 corners | 35 s | 98 s |
 
-The whole CI run took 45.5 minutes: `signoff run signoff/phonoramp.toml` spent 36 minutes on its rows and 7 minutes on its three planted faults (the string fault reruns `model` at three corners, two at a time), then `signoff/trim_dac.toml` ran. The channel runs take up to 1,175 s against their 40-minute limit. The same ngspice runs vary in time from one CI run to the next on this machine: the whole run of c243f4c, with the same decks, took 57.6 minutes, its longest hv_absent run 979 s and its longest sweep part 372 s. The 60-minute bound is met with little margin on a slow day, and the 30-minute aim is missed.
+These runs add up to 18,729 s, before the planted faults (the string fault reruns `model` at three corners) and `signoff/trim_dac.toml`, whose 60 `dac_steps` runs took 890 s in the run of 507a5cf. That is about twice the 9,000 s that a machine of two cores can hold within CI's 120 minutes, and `channel_k10` (1,367 to 1,552 s), `channel_k20` at slow and the stopped `active` run are longer than the 1,200 s that a single run may take. A second whole CI run of the same commit, started an hour earlier on two cores (`taskset -c 0,1`), had spent 126 minutes and 15,158 s of runs with `jitter`, `offset`, `hv_absent`, `trim_dac_dc`, `comparator_cm`, the faults and `signoff/trim_dac.toml` still to run, against 100 minutes for the whole. Against the run of 507a5cf, `channel_k20` launches code 50 alone, `hv_absent` runs at slow alone, and `trim_dac_dc` and `comparator_cm` take fewer time points, while the three `channel_k10` runs took 18 % (two cores) and 41 % (six cores) longer than in the run of 507a5cf, with the same deck and the clock-gated controller RTL, for a reason not isolated. The settings tried on the channel and path decks, and why none of them is taken, are in `doc/design_notes.rst` (Simulation). The time of the whole CI stays open in `signoff/pending`.
 
 ## Set-up
 
