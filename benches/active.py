@@ -105,7 +105,7 @@ class Bench:
             match = re.fullmatch(r"(\w*?)(\d+)", port)
             self.bits[port] = (match[1], int(match[2])) if match and match[1] in vectors else (port, None)
         channel_ports, _ = spice.subckt(self.channel, "phonoramp")
-        core = [line for line in continued_lines(CORE.read_text()) if line.lower().startswith("xchan ")]
+        core = [line for line in spice.joined(CORE.read_text()) if line.lower().startswith("xchan ")]
         if len(core) != 1:
             raise BenchError(f"{CORE.name} holds {len(core)} instances of the channel, not one")
         top = dict(zip(channel_ports, spice.instance_nodes(core[0])[1]))
@@ -650,17 +650,6 @@ def project_init():
     lines = configuration.get("spice", {}).get("init", [])
     for name, value in configuration.get("vars", {}).items():
         lines = [line.replace(f"${name}", str(value)) for line in lines]
-    return lines
-
-
-def continued_lines(text):
-    """Netlist lines with their + continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
     return lines
 
 

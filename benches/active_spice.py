@@ -234,14 +234,8 @@ def compare_state(expected, vectors, supply, prefix="xctrl", point=-1):
 
 def subckt(text, name):
     """The lines of one .subckt, continuation lines joined, as (ports, body lines)."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
     body, ports = None, None
-    for line in lines:
+    for line in joined(text):
         words = line.split()
         if not words:
             continue
