@@ -55,7 +55,7 @@ The `model` bench fits the Python model under `model/` from block simulations at
 
 ### Drawn trim DAC
 
-The trim DAC is drawn by `layout/trim_dac.tcl` in Magic: 352 units (97 always on, bits of 1 to 128) placed common-centroid in 8 rows of 44 with a ring of dummy units, and the steering switches and bit inverters in a row below. It is 17,970 um². `signoff run signoff/trim_dac.toml` ends SIGNOFF PASS in the same CI run: DRC clean, LVS matched, and the row above on the unmerged extraction.
+The trim DAC is drawn by `layout/trim_dac.tcl` in Magic: 352 units (97 always on, bits of 1 to 128) placed common-centroid in 8 rows of 44 with a ring of dummy units, and the steering switches and bit inverters in a row below. It is 17,970 um². `signoff run signoff/trim_dac.toml` ended SIGNOFF PASS in the whole CI run of 507a5cf (DRC clean, LVS matched, and the row above on the unmerged extraction); the CI run of 48fe31a stopped before it.
 
 ![trim DAC layout](doc/trim_dac_layout.png)
 
@@ -79,7 +79,7 @@ Seconds of wall time for each run of `signoff/phonoramp.toml` in the whole CI ru
 | offset | fast | 144 s | 144 s |
 | comparator_cm | 3 corners | 35 s | 98 s |
 
-These runs add up to 18,729 s, before the planted faults (the string fault reruns `model` at three corners) and `signoff/trim_dac.toml`, whose 60 `dac_steps` runs took 890 s in the run of 507a5cf. That is about twice the 9,000 s that a machine of two cores can hold within CI's 120 minutes, and `channel_k10` (1,367 to 1,552 s), `channel_k20` at slow and the stopped `active` run are longer than the 1,200 s that a single run may take. A second whole CI run of the same commit, started an hour earlier on two cores (`taskset -c 0,1`), had spent 126 minutes and 15,158 s of runs with `jitter`, `offset`, `hv_absent`, `trim_dac_dc`, `comparator_cm`, the faults and `signoff/trim_dac.toml` still to run, against 100 minutes for the whole. Against the run of 507a5cf, `channel_k20` launches code 50 alone, `hv_absent` runs at slow alone, and `trim_dac_dc` and `comparator_cm` take fewer time points, while the three `channel_k10` runs took 18 % (two cores) and 41 % (six cores) longer than in the run of 507a5cf, with the same deck and the clock-gated controller RTL, for a reason not isolated. The settings tried on the channel and path decks, and why none of them is taken, are in `doc/design_notes.rst` (Simulation). The time of the whole CI stays open in `signoff/pending`.
+These runs add up to 18,729 s, and the three planted faults took 579 s more of wall time (the string fault reruns `model` at three corners). The whole CI run took 73.7 minutes and stopped after `signoff/phonoramp.toml`, so `signoff/trim_dac.toml`, whose 60 `dac_steps` runs took 890 s in the run of 507a5cf, was not run. That is about twice the 9,000 s that a machine of two cores can hold within CI's 120 minutes, and `channel_k10` (1,367 to 1,552 s), `channel_k20` at slow and the stopped `active` run are longer than the 1,200 s that a single run may take. A second whole CI run of the same commit, started an hour earlier on two cores (`taskset -c 0,1`), had spent 126 minutes and 15,158 s of runs with `jitter`, `offset`, `hv_absent`, `trim_dac_dc`, `comparator_cm`, the faults and `signoff/trim_dac.toml` still to run, against 100 minutes for the whole. Against the run of 507a5cf, `channel_k20` launches code 50 alone, `hv_absent` runs at slow alone, and `trim_dac_dc` and `comparator_cm` take fewer time points, while the three `channel_k10` runs took 18 % (two cores) and 41 % (six cores) longer than in the run of 507a5cf, with the same deck and the clock-gated controller RTL, for a reason not isolated. The settings tried on the channel and path decks, and why none of them is taken, are in `doc/design_notes.rst` (Simulation). The time of the whole CI stays open in `signoff/pending`.
 
 ## Set-up
 
