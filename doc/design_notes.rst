@@ -300,8 +300,8 @@ latch has never been open when the reset window starts. The trace leaves it unkn
 failed on it. The preload takes that latch as open at power-up, holding its
 enable, and takes a flip-flop held in reset as storing 0 whatever its clock.
 
-**Active bench stopped at its time limit in CI.** Alone, ``active`` takes about
-800 s (794 s by ``signoff sim`` at typical). In the whole CI runs of the same
+**Active bench stopped at its time limit in CI.** Alone, ``active`` took 794 and
+1,131 s in two runs by ``signoff sim`` at typical. In the whole CI runs of the same
 commit, one on six cores and one on two (``taskset``), the bench was stopped at
 its 20-minute limit, so ``active_current`` had no figure. In the six-core run
 its analog part, beside other benches and its own windows, took 1,066 s, and
