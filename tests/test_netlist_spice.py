@@ -10,6 +10,60 @@ import netlist_spice  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "netlist"
 
+# wiring of pair.v as the flow's extraction would give it, typed in
+ROUTED_SPEF = """\
+*SPEF "ieee 1481-1999"
+*DESIGN "pair"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*NAME_MAP
+*1 _0_
+*2 a
+*3 b
+*4 y
+
+*PORTS
+a I
+b I
+y O
+
+*D_NET *1 0.0025
+*CONN
+*I *5:Y O *D sg13g2_nand2_1
+*I *6:A I *D sg13g2_inv_1
+*CAP
+1 *5:Y 0.001
+2 *6:A 0.001
+3 *6:A *4 0.0005
+*RES
+1 *5:Y *6:A 10.5
+*END
+
+*D_NET *2 0.0004
+*CONN
+*P a I
+*I *5:A I *D sg13g2_nand2_1
+*END
+
+*D_NET *3 0.0006
+*CONN
+*P b I
+*I *5:B I *D sg13g2_nand2_1
+*END
+
+*D_NET *4 0.0015
+*CONN
+*P y O
+*I *6:Y O *D sg13g2_inv_1
+*END
+"""
+
 
 def kit():
     return netlist_spice.read_kit_ports((CASES / "kit.spice").read_text())
@@ -119,17 +173,17 @@ def test_negative_wire_load_fails():
 
 
 def routed(**options):
-    wire = netlist_spice.read_spef((CASES / "routed.spef").read_text())
+    wire = netlist_spice.read_spef(ROUTED_SPEF)
     return netlist_spice.convert((CASES / "pair.v").read_text(), kit(), order(), wire_caps=wire, **options)
 
 
 def test_spef_totals_in_farads():
-    wire = netlist_spice.read_spef((CASES / "routed.spef").read_text())
+    wire = netlist_spice.read_spef(ROUTED_SPEF)
     assert wire == pytest.approx({"_0_": 2.5e-15, "a": 0.4e-15, "b": 0.6e-15, "y": 1.5e-15}, rel=1e-9)
 
 
 def test_spef_names_lose_their_escapes():
-    text = (CASES / "routed.spef").read_text().replace("*2 a", "*2 count\\[3\\]")
+    text = ROUTED_SPEF.replace("*2 a", "*2 count\\[3\\]")
     assert "count[3]" in netlist_spice.read_spef(text)
 
 
@@ -143,12 +197,12 @@ def test_extracted_wiring_replaces_the_estimate():
 
 
 def test_spef_in_nanofarads_is_scaled():
-    text = (CASES / "routed.spef").read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 NF")
+    text = ROUTED_SPEF.replace("*C_UNIT 1 PF", "*C_UNIT 1 NF")
     assert netlist_spice.read_spef(text)["y"] == pytest.approx(1.5e-12)
 
 
 def test_net_without_extraction_fails():
-    text = (CASES / "routed.spef").read_text().replace("*D_NET *4 0.0015", "*D_NET *9 0.0015").replace(
+    text = ROUTED_SPEF.replace("*D_NET *4 0.0015", "*D_NET *9 0.0015").replace(
         "*4 y", "*4 y\n*9 z")
     wire = netlist_spice.read_spef(text)
     with pytest.raises(netlist_spice.NetlistError, match="SPEF and netlist differ"):
@@ -156,7 +210,7 @@ def test_net_without_extraction_fails():
 
 
 def test_garbled_spef_fails():
-    text = (CASES / "routed.spef").read_text().replace("*D_NET *2 0.0004", "*D_NET *2 0.0004x")
+    text = ROUTED_SPEF.replace("*D_NET *2 0.0004", "*D_NET *2 0.0004x")
     with pytest.raises(netlist_spice.NetlistError, match="not a number"):
         netlist_spice.read_spef(text)
     with pytest.raises(netlist_spice.NetlistError, match="no \\*D_NET"):
@@ -192,9 +246,10 @@ def test_cells_without_devices_are_dropped_and_counted():
 
 def test_routed_command_writes_both_subcircuits(tmp_path):
     out = tmp_path / "routed.spice"
+    (tmp_path / "routed.spef").write_text(ROUTED_SPEF)
     status = netlist_spice.main([str(CASES / "pair.v"), "--kit", str(CASES / "kit.spice"),
                                  "--like", str(CASES / "reference.spice"), "--name", "pair",
-                                 "--spef", str(CASES / "routed.spef"), "--liberty", str(CASES / "pins.lib"),
+                                 "--spef", str(tmp_path / "routed.spef"), "--liberty", str(CASES / "pins.lib"),
                                  "-o", str(out)])
     assert status == 0
     text = out.read_text()
