@@ -256,9 +256,15 @@ line to its rail and gates the clock at the root. The controller sits behind a h
 turns on, and its outputs are clamped low at the boundary. Power-down current from both supplies
 is 0.99 uA at fast, 85 C (channel, ``sleep``), with the bench's reference current off.
 
-OUT stays low while either supply ramps with the other absent. With vddhv ramping up and down
-while vdd is absent, OUT reaches at most 6.4 % of vddhv (slow). With vdd ramping under vddhv, and
-removed and restored, OUT stays below 1.2 % (channel, ``channel_k10``).
+ENABLE must be low while vdd comes up, because ENABLE low is the only reset of the reset
+synchroniser, the controller, the launch latch and the samplers. With ENABLE high at power-up they
+start in arbitrary states, and READY can rise on an uncalibrated trim code.
+
+OUT stays low while either supply ramps in 100 ns with the other absent, the ramp that
+``channel_k10`` runs. With vddhv ramping up and down in 100 ns while vdd is absent, OUT reaches at
+most 6.4 % of vddhv (slow). With vdd ramping under vddhv, and removed and restored, OUT stays below
+1.2 % (channel, ``channel_k10``). A 10 ns vddhv ramp with vdd absent, run on the channel outside
+signoff, fails at the fast corner, where OUT pulses high.
 
 Trim DAC layout
 ---------------

@@ -173,7 +173,9 @@ vddhv, so the driver PMOS stays off, and a 50 fF MIM on OUT lowers the coupling
 ratio. In a deck of the shifter and pulser alone, run by ngspice outside
 signoff on the schematics, OUT reaches 5.5 % typical, 5.9 % slow and
 4.9 % fast on a 100 ns ramp, and 4.0, 4.6 and 3.0 % on a 10 us ramp. The
-shifter's delay grows by 0.13 to 0.15 ns.
+shifter's delay grows by 0.13 to 0.15 ns. The MIMs keep OUT low on a 100 ns
+ramp, not on a 10 ns one: a 10 ns vddhv ramp with vdd absent, run on the
+channel outside signoff, still drives OUT high at fast, by the same coupling.
 
 **Search ends at trim 0 with vddhv absent.** With vddhv at 0 the shifter's
 ``level_bar`` sits near 0.24 V, the return inverter on vdd holds fire high

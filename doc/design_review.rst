@@ -46,7 +46,8 @@ Findings
        covers TRIM_LIMIT at both limits. ``channel_k10`` ramps each supply first and
        calibrates after, and ``hv_absent`` enables the channel without vddhv.
        Two 50 fF MIMs in the shifter (``drive_bar`` to vddhv, OUT to vss) keep
-       OUT low while vddhv ramps alone (``powerup_out_hv_first``).
+       OUT low while vddhv ramps alone on a 100 ns ramp
+       (``powerup_out_hv_first``); a 10 ns ramp at fast still drives OUT high.
    * - DR-4
      - The trim DAC gate line (9 to 34 pF) slews from the rail through a 10 uA
        diode and is still far from final in the first trial.

@@ -27,7 +27,7 @@ The figures below come from one whole CI run of `.ci/run` on a clean clone of co
 | INL at code 32 | channel_k10 | +0.071 LSB | +0.161 LSB | -0.135 LSB | ±0.5 LSB |
 | OUT swing, every launch | channel_k10 | 100.9 % | 101.0 % | 100.9 % | 90 % of vddhv |
 | OUT pulse width, six launches | channel_k10 | 45.4 to 47.1 ns | 45.5 to 48.0 ns | 44.6 to 46.6 ns | 40 to 50 ns |
-| OUT while vddhv ramps with vdd absent | channel_k10 | 5.5 % | 6.4 % | 4.5 % | 10 % of vddhv |
+| OUT while vddhv ramps in 100 ns with vdd absent | channel_k10 | 5.5 % | 6.4 % | 4.5 % | 10 % of vddhv |
 | smallest step over 64 codes | sweep, 8 parts at typical | 0.99 LSB | | | 0 LSB or more |
 | sigma of delay(32) - delay(0), 20 samples | mismatch, typical | 0.48 ns | | | 1.0 ns |
 | trim margin over 20 mismatch samples | mismatch, typical | 55 to 79 codes | | | 10 codes |
