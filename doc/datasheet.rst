@@ -168,13 +168,12 @@ The model's figure is the one the specification holds to 1 LSB, and the transist
 shown beside it for that reason.
 
 Core supply current while calibrating and launching (limit 0.35 mA at typical), from ENABLE
-rising to the end of the last launch at K = 10, is 0.253 mA by the ``active`` bench run alone at
-typical (``signoff sim``, schematic cells, merged DAC extraction). The channel with the
-controller co-simulated draws 0.162 mA and the routed controller at transistor level 0.091 mA,
-the sum over its phases of each phase's cycles times the charge per cycle of a short window. In
-the last whole CI run the bench was stopped at its time limit, so this figure is not from a CI
-run, and the whole window with the routed controller at transistor level has not been run to
-its end.
+rising to the end of the last launch at K = 10, is 0.253 mA by the ``active`` bench at typical
+in the whole CI run of commit e27355c (schematic cells, merged DAC extraction). The channel with
+the controller co-simulated draws 0.162 mA and the routed controller at transistor level
+0.091 mA, the sum over its phases of each phase's cycles times the charge per cycle of a short
+window. The whole window with the routed controller at transistor level has not been run to its
+end.
 
 .. image:: delay_code.png
 

@@ -308,10 +308,11 @@ commit, one on six cores and one on two (``taskset``), the bench was stopped at
 its 20-minute limit, so ``active_current`` had no figure. In the six-core run
 its analog part, beside other benches and its own windows, took 1,066 s, and
 the idle and launch windows, which need its end, were still running at the limit.
-The limit is now 30 minutes. A run of the whole window took longer still:
-``make active-full`` runs at about 4,000 s of CPU per simulated microsecond, and
-its first run was cut off at 1.865 us, when the shell that had started it
-closed.
+The limit is now 30 minutes, and in the whole CI run of commit e27355c, on
+eight cores, the bench finished in 1,102 s. A run of the whole window takes
+longer still: ``make active-full`` runs at about 4,000 s of CPU per simulated
+microsecond, and its first run was cut off at 1.865 us, when the shell that had
+started it closed.
 
 Noise
 -----

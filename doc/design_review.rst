@@ -199,8 +199,10 @@ finding is listed with its state in this version.
        three, and ``active`` launches once. The channel decks run at
        ``xtrtol=7`` with the step capped at 0.2 ns, which halves their Newton
        iterations and moves their delays by at most 0.17 ns against trtol 1;
-       the whole CI run took 35.0 minutes. ``active`` still cannot finish
-       inside a CI run and is stopped at 5 minutes (see ``signoff/pending``).
+       the whole CI run took 35.0 minutes. ``active`` splits its window
+       (design notes) and finished in 1,102 s in the whole CI run of
+       e27355c; the sum of a whole CI's runs is still over its limit (see
+       ``signoff/pending``).
      - README bench times; the trtol-1 runs of ``make crossings``.
    * - RV-3, RR-2
      - The search read the sampler on the edge at which it changes.

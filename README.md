@@ -12,7 +12,7 @@ The datasheet, with pins, the calibration sequence, electrical characteristics, 
 
 ## Results
 
-The figures below come from one whole CI run of `.ci/run` on a clean clone of commit 48fe31a on this machine, with an empty HOME, pinned to six of its eight cores (`taskset -c 2-7`). `signoff run signoff/phonoramp.toml` ran every bench at every corner with the controller co-simulated through d_cosim and Verilator and ended SIGNOFF FAIL: 50 of its 53 rows were met, and the three rows of `active` had no figure because that bench was stopped at its 20-minute limit (its limit is now 30 minutes, and the whole CI has not been run again since). Every figure in the table but the K = 20 delay errors is the same, to the digits shown, as in the earlier whole CI run of commit 507a5cf; `channel_k20` now launches code 50 alone. Every cell is simulated from its schematic except the trim DAC, which the channel benches simulate as its drawn layout's extraction with each bit's units merged by Magic (`build/layout/trim_dac_merged.spice`); `signoff/trim_dac.toml` simulates the unmerged extraction. The corners are typical (tt, 1.2 V, 27 C, vddhv 3.3 V), slow (ss, 1.08 V, 0 C, 3.0 V, passives wcs) and fast (ff, 1.32 V, 85 C, 3.6 V, passives bcs). The channel decks (`channel_k10`, `channel_k20`, `hv_absent`) run at ngspice's default trtol of 7 (`set xtrtol=7`) with the time step capped at 0.2 ns, and `channel_k10` and `hv_absent` at `reltol=5e-4`; the trtol-1 runs of `channel_k10` in `doc/crossings.rst` end on the same trim codes with delays 0.004 to 0.05 ns longer (`doc/design_notes.rst`).
+The figures below come from one whole CI run of `.ci/run` on a clean clone of commit e27355c on this machine, with an empty HOME, on all eight of its cores. It exited 0 after 58.1 minutes. `signoff run signoff/phonoramp.toml` ran every bench at every corner with the controller co-simulated through d_cosim and Verilator and ended SIGNOFF OPEN: 51 of its 53 rows were met, the two rows that compare with the whole `active` run (`active_full_run_current`, `active_split_agreement`) had no figure and are open in `signoff/pending`, and all three planted faults were caught. `signoff run signoff/trim_dac.toml` ended SIGNOFF PASS. Every figure in the table is the same, to the digits shown, as in the earlier whole CI run of commit 48fe31a, except the comparator's latency at typical (1.96 ns here, 1.97 ns in the table of that run) and `active`, which that run stopped at its time limit. Every cell is simulated from its schematic except the trim DAC, which the channel benches simulate as its drawn layout's extraction with each bit's units merged by Magic (`build/layout/trim_dac_merged.spice`); `signoff/trim_dac.toml` simulates the unmerged extraction. The corners are typical (tt, 1.2 V, 27 C, vddhv 3.3 V), slow (ss, 1.08 V, 0 C, 3.0 V, passives wcs) and fast (ff, 1.32 V, 85 C, 3.6 V, passives bcs). The channel decks (`channel_k10`, `channel_k20`, `hv_absent`) run at ngspice's default trtol of 7 (`set xtrtol=7`) with the time step capped at 0.2 ns, and `channel_k10` and `hv_absent` at `reltol=5e-4`; the trtol-1 runs of `channel_k10` in `doc/crossings.rst` end on the same trim codes with delays 0.004 to 0.05 ns longer (`doc/design_notes.rst`).
 
 | figure | bench | typical | slow | fast | limit |
 |---|---|---|---|---|---|
@@ -34,9 +34,9 @@ The figures below come from one whole CI run of `.ci/run` on a clean clone of co
 | trim code with vddhv absent at ENABLE | hv_absent | 0, TRIM_LIMIT high, READY low | same | same | a limit, READY low |
 | OUT at rest, code 0, comparator offset forced to -8 mV | offset | | | 0.000002 % | 10 % of vddhv |
 | power-down current | sleep | | | 0.99 uA | 2 uA |
-| core current, calibrating and launching | active, `signoff sim` outside the CI run | 0.253 mA | | | 0.35 mA |
+| core current, calibrating and launching | active | 0.253 mA | | | 0.35 mA |
 | DAC current at the end of the wake | trim_dac_dc | +0.009 % | 0.000 % | +0.036 % | ±0.1 % |
-| comparator latency at code 0 | comparator_cm | 1.97 ns | 2.11 ns | 1.86 ns | 2.5 ns budget |
+| comparator latency at code 0 | comparator_cm | 1.96 ns | 2.11 ns | 1.86 ns | 2.5 ns budget |
 | rms jitter at code 63, .noise estimate | jitter | 135 ps | 121 ps | 160 ps | 50 ps, stretch, missed |
 | largest INL over 64 codes, K = 10 | model | 0.006 LSB | 0.001 LSB | 0.064 LSB | 1 LSB |
 | largest DNL over 64 codes, K = 10 | model | 0.003 LSB | 0.001 LSB | 0.006 LSB | |
@@ -45,9 +45,9 @@ The figures below come from one whole CI run of `.ci/run` on a clean clone of co
 | steering-angle error, 16 elements, 0 to 2.33° | model | 0.021° | 0.021° | 0.022° | |
 | largest DAC step, trim 10 to 245, 20 seeds | dac_steps (unmerged extraction) | 1.08 % | 1.10 % (slow and fast together) | | 1.5 % |
 
-All figures in the table are from the schematics with the merged DAC extraction, except `dac_steps`, which is the unmerged extraction. `dac_settle_mismatch` holds the DAC current within 0.0013 % on all 20 seeds at slow. The core's supply current while calibrating and launching (`active`, limit 0.35 mA at typical) is 0.2526 mA by `signoff sim` of `active` at typical outside the CI run: 0.1617 mA from the channel with the controller co-simulated and loaded by the routed controller's clock pin, and 0.0910 mA from the routed controller at transistor level in one window for each phase of its trace (reset 2 cycles, wake 140, trials 128, hold 33, launch 7, idle 13). The whole window with the routed controller at transistor level (`make active-full`, about 3.7 hours of CPU) has no finished run yet, so the two rows that compare with it are open. The corner crossings of `make crossings` are in `doc/crossings.rst`. Every open item is in `signoff/pending`.
+All figures in the table are from the schematics with the merged DAC extraction, except `dac_steps`, which is the unmerged extraction. `dac_settle_mismatch` holds the DAC current within 0.0013 % on all 20 seeds at slow. The core's supply current while calibrating and launching (`active`, limit 0.35 mA at typical) is 0.2526 mA at typical: 0.1617 mA from the channel with the controller co-simulated and loaded by the routed controller's clock pin, and 0.0910 mA from the routed controller at transistor level in one window for each phase of its trace (reset 2 cycles, wake 140, trials 128, hold 33, launch 7, idle 13). The whole window with the routed controller at transistor level (`make active-full`, about 3.7 hours of CPU) has no finished run yet, so the two rows that compare with it are open. The corner crossings of `make crossings` are in `doc/crossings.rst`. Every open item is in `signoff/pending`.
 
-The `model` bench fits the Python model under `model/` from block simulations at each corner (the trim DAC's bit currents, the string's taps, the comparator's trip points and latency against slope, LAUNCH to the ramp's release, the output stage and `.noise`), runs the wake-up search on it, and runs the analog path once on transistors with the search in the deck to compare delay(63) - delay(0). Its own jitter estimate reads 137, 122 and 163 ps, each contribution named in `doc/datasheet.rst`. Under mismatch (`make model-mismatch`, outside CI, on the model and mismatch runs of the same CI run) 1000 model channels give a sigma of delay(32) - delay(0) of 0.35 ns at typical against the transistors' 0.48 ns (`doc/model_mismatch.txt`).
+The `model` bench fits the Python model under `model/` from block simulations at each corner (the trim DAC's bit currents, the string's taps, the comparator's trip points and latency against slope, LAUNCH to the ramp's release, the output stage and `.noise`), runs the wake-up search on it, and runs the analog path once on transistors with the search in the deck to compare delay(63) - delay(0). Its own jitter estimate reads 137, 122 and 163 ps, each contribution named in `doc/datasheet.rst`. Under mismatch (`make model-mismatch`, outside CI, on the model and mismatch runs of an earlier whole CI run, whose transistor sigma of 0.477 ns is the same as this run's) 1000 model channels give a sigma of delay(32) - delay(0) of 0.35 ns at typical against the transistors' 0.48 ns (`doc/model_mismatch.txt`).
 
 ### Controller flow
 
@@ -55,31 +55,32 @@ The `model` bench fits the Python model under `model/` from block simulations at
 
 ### Drawn trim DAC
 
-The trim DAC is drawn by `layout/trim_dac.tcl` in Magic: 352 units (97 always on, bits of 1 to 128) placed common-centroid in 8 rows of 44 with a ring of dummy units, and the steering switches and bit inverters in a row below. It is 17,970 um². `signoff run signoff/trim_dac.toml` ended SIGNOFF PASS in the whole CI run of 507a5cf (DRC clean, LVS matched, and the row above on the unmerged extraction); the CI run of 48fe31a stopped before it.
+The trim DAC is drawn by `layout/trim_dac.tcl` in Magic: 352 units (97 always on, bits of 1 to 128) placed common-centroid in 8 rows of 44 with a ring of dummy units, and the steering switches and bit inverters in a row below. It is 17,970 um². `signoff run signoff/trim_dac.toml` ended SIGNOFF PASS in the whole CI run above (DRC clean, LVS matched, and the row above on the unmerged extraction).
 
 ![trim DAC layout](doc/trim_dac_layout.png)
 
 ### Bench times
 
-Seconds of wall time for each run of `signoff/phonoramp.toml` in the whole CI run above, six runs side by side on six cores, read from the start and end times of each run's folder.
+Seconds of wall time for each run of `signoff/phonoramp.toml` in the whole CI run above, up to eight runs side by side on eight cores, read from the start and end times of each run's folder.
 
 | bench | runs | longest run | all runs |
 |---|---|---|---|
-| channel_k10 | 3 corners | 1,552 s | 4,501 s |
-| mismatch | 20 samples at typical | 181 s | 3,205 s |
-| channel_k20 | 3 corners | 1,084 s | 3,125 s |
-| sweep | 8 parts at typical | 402 s | 2,722 s |
-| active | typical | stopped at 1,200 s | 1,200 s |
-| jitter | 3 corners | 392 s | 1,036 s |
-| hv_absent | slow | 894 s | 894 s |
-| model | 3 corners | 297 s | 837 s |
-| sleep | fast | 438 s | 438 s |
-| flow | once | 344 s | 344 s |
-| trim_dac_dc | 3 corners and 20 samples at slow | 10 s | 185 s |
-| offset | fast | 144 s | 144 s |
-| comparator_cm | 3 corners | 35 s | 98 s |
+| channel_k10 | 3 corners | 1,401 s | 4,046 s |
+| mismatch | 20 samples at typical | 195 s | 3,212 s |
+| sweep | 8 parts at typical | 367 s | 2,613 s |
+| channel_k20 | 3 corners | 893 s | 2,565 s |
+| active | typical | 1,102 s | 1,102 s |
+| jitter | 3 corners | 333 s | 956 s |
+| hv_absent | slow | 808 s | 808 s |
+| model | 3 corners | 273 s | 792 s |
+| sleep | fast | 411 s | 411 s |
+| flow | once | 337 s | 337 s |
+| trim_dac_dc | 3 corners and 20 samples at slow | 11 s | 206 s |
+| offset | fast | 145 s | 145 s |
+| comparator_cm | 3 corners | 32 s | 80 s |
+| logic | once | under 1 s | under 1 s |
 
-These runs add up to 18,729 s, and the three planted faults took 579 s more of wall time (the string fault reruns `model` at three corners). The whole CI run took 73.7 minutes and stopped after `signoff/phonoramp.toml`, so `signoff/trim_dac.toml`, whose 60 `dac_steps` runs took 890 s in the run of 507a5cf, was not run. That is about twice the 9,000 s that a machine of two cores can hold within CI's 120 minutes, and `channel_k10` (1,367 to 1,552 s), `channel_k20` at slow and the stopped `active` run are longer than the 1,200 s that a single run may take. A second whole CI run of the same commit, started an hour earlier on two cores (`taskset -c 0,1`), had spent 126 minutes and 15,158 s of runs with `jitter`, `offset`, `hv_absent`, `trim_dac_dc`, `comparator_cm`, the faults and `signoff/trim_dac.toml` still to run, against 100 minutes for the whole. Against the run of 507a5cf, `channel_k20` launches code 50 alone, `hv_absent` runs at slow alone, and `trim_dac_dc` and `comparator_cm` take fewer time points, while the three `channel_k10` runs took 18 % (two cores) and 41 % (six cores) longer than in the run of 507a5cf, with the same deck and the clock-gated controller RTL, for a reason not isolated. The settings tried on the channel and path decks, and why none of them is taken, are in `doc/design_notes.rst` (Simulation). The time of the whole CI stays open in `signoff/pending`.
+These runs add up to 17,273 s. The three planted faults took 481 s more of wall time (the string fault reruns `model` at three corners), and `signoff/trim_dac.toml` 1,148 s for its 60 `dac_steps` runs (longest 29 s) and 13 s for DRC, LVS, extraction and its fault: 18,915 s in all. That is about twice the 9,000 s that a machine of two cores can hold within CI's 120 minutes, and the three `channel_k10` runs (1,309 to 1,401 s) are longer than the 1,200 s that a single run may take. The whole CI has not been run on two cores at this commit; a run of commit 48fe31a under `taskset -c 0,1` had spent 126 minutes with about a fifth of its runs left, against 100 minutes for the whole. The settings tried on the channel and path decks, and why none of them is taken, are in `doc/design_notes.rst` (Simulation). The time of the whole CI stays open in `signoff/pending`.
 
 ## Set-up
 
