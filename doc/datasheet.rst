@@ -260,8 +260,8 @@ synchroniser, the controller, the launch latch and the samplers. With ENABLE hig
 start in arbitrary states, and READY can rise on an uncalibrated trim code.
 
 OUT stays low while either supply ramps in 100 ns with the other absent, the ramp that
-``channel_k10`` runs. With vddhv ramping up and down in 100 ns while vdd is absent, OUT reaches at
-most 6.4 % of vddhv (slow). With vdd ramping under vddhv, and removed and restored, OUT stays below
+``channel_k10`` runs. With vddhv ramping up and down while vdd is absent, OUT reaches at most
+6.4 % of vddhv (slow). With vdd ramping under vddhv, and removed and restored, OUT stays below
 1.2 % (channel, ``channel_k10``). A 10 ns vddhv ramp with vdd absent, run on the channel outside
 signoff, fails at the fast corner, where OUT pulses high.
 

@@ -46,8 +46,8 @@ Findings
        covers TRIM_LIMIT at both limits. ``channel_k10`` ramps each supply first and
        calibrates after, and ``hv_absent`` enables the channel without vddhv.
        Two 50 fF MIMs in the shifter (``drive_bar`` to vddhv, OUT to vss) keep
-       OUT low while vddhv ramps alone on a 100 ns ramp
-       (``powerup_out_hv_first``); a 10 ns ramp at fast still drives OUT high.
+       OUT low while vddhv ramps alone in 100 ns (``powerup_out_hv_first``); a
+       10 ns ramp at fast still drives OUT high.
    * - DR-4
      - The trim DAC gate line (9 to 34 pF) slews from the rail through a 10 uA
        diode and is still far from final in the first trial.
@@ -199,10 +199,9 @@ finding is listed with its state in this version.
        three, and ``active`` launches once. The channel decks run at
        ``xtrtol=7`` with the step capped at 0.2 ns, which halves their Newton
        iterations and moves their delays by at most 0.17 ns against trtol 1;
-       the whole CI run took 35.0 minutes. ``active`` splits its window
-       (design notes) and finished in 1,102 s in the whole CI run of
-       e27355c; the sum of a whole CI's runs is still over its limit (see
-       ``signoff/pending``).
+       the whole CI run took 35.0 minutes. ``active`` finished in 1,102 s in
+       the whole CI run of e27355c; the sum of a whole CI's runs is still over
+       its limit (see ``signoff/pending``).
      - README bench times; the trtol-1 runs of ``make crossings``.
    * - RV-3, RR-2
      - The search read the sampler on the edge at which it changes.
